@@ -1,0 +1,37 @@
+# Lahtr: supply-droop detector IP on SKY130. `make test` is the project's test command (CI runs it).
+PY       := .venv/bin/python
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test unit signoff pending droop trimdac-all power-breakdown blocks clean
+
+test: unit signoff pending
+
+# Measurement code: known answers, both orders of every worst, missing and garbled inputs.
+unit:
+	$(PY) -m pytest -q tests
+
+# The sign-off: every configuration, whole. Only a last line of SIGNOFF PASS is signed off;
+# SIGNOFF OPEN means that all that failed stands in signoff/pending.
+signoff:
+	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+
+# The main job: the droop detected at typical on transistors; prints the flag delay, writes build/droop_tt.png.
+droop:
+	signoff sim signoff/lahtr.toml droop --corner tt
+	$(PY) tools/plot_droop.py build/signoff/lahtr.sim.droop/spec/droop/tt build/droop_tt.png
+
+# Longer records, outside CI (results recorded in docs/design-notes.md).
+trimdac-all:
+	LAHTR_TRIMDAC_ALL=1 signoff sim signoff/lahtr.toml trimdac --corner tt
+
+power-breakdown:
+	$(PY) tools/power_breakdown.py build/power_breakdown
+
+blocks:
+	@set -e; for deck in benches/blocks/*.sp; do echo "== $$deck"; ngspice -b $$deck | grep -E '^[a-z_0-9]+ += ' ; done
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,33 @@
+* lahtr: the supply-droop detector, top level (a level above the leaf blocks; decks include the
+* leaves first, then core.spice, then this file).
+*   VSENSE  sensed core rail, 1.6-1.95 V (divided by 0.55 and filtered to INP)
+*   VREF    0.935 V reference (through the replica network to INN)
+*   CLK     250 MHz clock; a decision on each rising edge
+*   TRIM4..TRIM0  sign-magnitude trim word, TRIM4 = sign (1 = negative); registered on CLK's
+*           falling edge; code k moves the threshold by about +k x 1.6-2 mV at the comparator
+*           (+k x 3-3.6 mV at the rail): a positive code raises the trip point
+*   FLAG    1 = rail below the threshold; changes only after CLK rises, held until the next decision
+*   AVDD, AVSS  analog supply (1.71-1.89 V) and ground
+.subckt lahtr VSENSE VREF CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FLAG AVDD AVSS
+XDIV VSENSE INP AVSS divider
+XREF VREF INN AVSS ref_filter
+XCK CLK CLK_I CLKB_I AVDD AVSS clock_gen
+XTD CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 AVDD AVSS trim_decode
+XCORE INP INN CLK_I CLKB_I BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 OUTP OUTN AVDD AVSS core
+XSR OUTN OUTP FLAG AVDD AVSS sr_latch
+* estimated wire loads of the top-level nets (equal on the matched pairs)
+Cw_inp INP AVSS 1.5f $ estimated wire load
+Cw_inn INN AVSS 1.5f $ estimated wire load
+Cw_clki CLK_I AVSS 3f $ estimated wire load
+Cw_clkbi CLKB_I AVSS 2f $ estimated wire load
+Cw_outp OUTP AVSS 1.5f $ estimated wire load
+Cw_outn OUTN AVSS 1.5f $ estimated wire load
+Cw_bp0 BP0 AVSS 1f $ estimated wire load
+Cw_bp1 BP1 AVSS 1f $ estimated wire load
+Cw_bp2 BP2 AVSS 1f $ estimated wire load
+Cw_bp3 BP3 AVSS 1f $ estimated wire load
+Cw_bn0 BN0 AVSS 1f $ estimated wire load
+Cw_bn1 BN1 AVSS 1f $ estimated wire load
+Cw_bn2 BN2 AVSS 1f $ estimated wire load
+Cw_bn3 BN3 AVSS 1f $ estimated wire load
+.ends lahtr

@@ -1,0 +1,54 @@
+"""The bench fixture's trim word and time plan."""
+
+import pytest
+
+from lahtr.fixture import CODE_AFTER, PERIOD, bits, rise_time, trim_pwl
+
+
+@pytest.mark.parametrize("code, word", [(0, [0, 0, 0, 0, 0]), (5, [0, 0, 1, 0, 1]), (-5, [1, 0, 1, 0, 1]),
+                                        (15, [0, 1, 1, 1, 1]), (-15, [1, 1, 1, 1, 1]), (8, [0, 1, 0, 0, 0]), (-1, [1, 0, 0, 0, 1])])
+def test_sign_magnitude(code, word):
+    assert bits(code) == word
+
+
+@pytest.mark.parametrize("code", [16, -16, 1.5, "3"])
+def test_codes_out_of_range_fail(code):
+    with pytest.raises(ValueError):
+        bits(code)
+
+
+def test_a_code_is_on_the_pins_before_the_falling_edge_ahead_of_its_decision():
+    points = trim_pwl([-1, 2], 3, 1.8)  # TRIM1: 0 for -1 (magnitude 0001), 1 for +2 (0010)
+    assert points[0] == (0.0, 0.0)
+    start = rise_time(1) + CODE_AFTER
+    assert points[1] == (start, 0.0)
+    assert points[2][1] == 1.8
+    falling = rise_time(2) - PERIOD / 2  # the falling edge that registers decision 2's code
+    assert rise_time(1) < points[2][0] < falling - 1e-9
+    assert trim_pwl([-1, 2], 0, 1.8)[2][1] == 0.0  # TRIM4 (sign) falls to 0 for +2
+    assert trim_pwl([-1, 2], 0, 1.8)[0][1] == 1.8
+
+
+class FakeRecord:
+    def __init__(self, flag_levels):
+        import numpy as np
+        self.time = np.linspace(0, 11e-9, 11001)
+        clk = np.zeros_like(self.time)
+        for rise in (2.5e-9, 6.5e-9):
+            clk += np.clip((self.time - rise + 25e-12) / 50e-12, 0, 1) - np.clip((self.time - rise - 1.975e-9) / 50e-12, 0, 1)
+        self.nodes = {"v(clk)": 1.8 * clk, "v(flag)": np.interp(self.time, [0, 6.0e-9, 6.1e-9, 11e-9], flag_levels)}
+
+    def __getitem__(self, name):
+        return self.nodes[name]
+
+
+def test_an_undecided_flag_fails_unless_it_is_a_pre_decision():
+    from lahtr.fixture import Fixture
+    fixture = Fixture.__new__(Fixture)  # no session: only flags() is under test
+    fixture.avdd = 1.8
+    record = FakeRecord([0.9, 0.9, 1.8, 1.8])  # undecided at the first read (6.0 ns), high at the second (10.0 ns)
+    with pytest.raises(ValueError):
+        fixture.flags(record, 2)
+    assert fixture.flags(record, 2, unsure=(1,)) == [None, 1]
+    with pytest.raises(ValueError):
+        fixture.flags(FakeRecord([0.0, 0.0, 0.9, 0.9]), 2, unsure=(1,))  # the test decision undecided: an error

@@ -1,0 +1,129 @@
+# Lahtr
+
+Lahtr is a clocked supply-droop detector IP on SKY130 (1.8 V devices). It watches a processor's
+1.8 V core rail and raises a registered FLAG within two 250 MHz cycles of the rail falling through
+a trimmed 1.70 V threshold, and holds that trip point while the logic beside it shakes its own
+supply. The rail is divided by 0.55 and filtered (about 1 ns), and compared once per clock cycle
+with a 0.935 V reference by a double-tail latched comparator. Its offset is trimmed by switching
+MOS capacitors off the comparator's integration nodes (removal polarity: code 0 = every unit on),
+behind a replica of the divider's RC network on the reference input.
+
+This is the first landing: every block on transistors (schematic, with estimated wire loads),
+working at typical and measured at every corner. The core is not drawn yet, and the real-number
+model, the start-up trim search and the datasheet are to come (`signoff/pending` lists all that is
+not met or not built).
+
+## Block diagram
+
+```
+            2 ohm      +-----------+  INP  +------------------------------------------+
+ rail  ---/\/\--VSENSE-| divider   |------>| core                                     |
+                       | 9+11 x 5k |       |  first_stage: pair, clocked tail,        |  OUTN  +----------+
+                       | + filter  |       |     precharge  -> DIP, DIN               |------->| sr_latch |--> FLAG
+ VREF  ----------------| ref_filter|------>|  trim_array x2 on DIP and DIN            |  OUTP  | + buffer |
+                       | (replica) |  INN  |  latch: cross-coupled, PMOS tail         |------->|          |
+                       +-----------+       +------------------------------------------+        +----------+
+                                              ^ CLK_I, CLKB_I          ^ BP[3:0], BN[3:0]
+ CLK ------------------------------------> clock_gen             trim_decode <-- TRIM[4:0]
+  |                                                               (registered on CLK's fall,
+  +-------------------------------------------------------------->  clock-gated, decoded)
+```
+
+Blocks, one file each in `circuits/`: `divider`, `ref_filter`, `first_stage`, `latch`,
+`trim_array`, `sr_latch`, `clock_gen`, `trim_decode` (leaf blocks); `core.spice` (first stage,
+latch and two trim banks) and `lahtr.spice` (the top) are levels above. Each device's size and
+its reason stand beside it.
+
+## Ports of `lahtr`
+
+| port | dir | level | meaning |
+|---|---|---|---|
+| VSENSE | in | 1.6-1.95 V | sensed core rail (benches: through 2 ohm with real edges) |
+| VREF | in | 0.935 V | reference; the benches drive it from 50 ohm, and the offset figures hold for a source of that order |
+| CLK | in | AVDD CMOS, 250 MHz, 50% | a decision on each rising edge |
+| TRIM4..TRIM0 | in | AVDD CMOS | sign-magnitude trim code k = -15..+15, TRIM4 = sign (1 = negative); taken at CLK's falling edge (setup 0.16 ns, hold 0.16 ns at tt, from the block's check deck) and acting from the next rising edge; code k moves the threshold by about +k x 1.65-1.9 mV at the comparator (3.0-3.5 mV at the rail): a positive code raises the trip point |
+| FLAG | out | AVDD CMOS | 1 = rail below the threshold; valid 1.5 ns after CLK rises (0.96 ns at tt), held until the next decision |
+| AVDD, AVSS | supply | 1.71-1.89 V | analog supply and ground |
+
+Trim sign convention: the bank on DIN (reference side) loses units for a positive code, which makes
+DIN fall faster and raises the trip point; the bank on DIP (rail side) loses units for a negative
+code. A part whose threshold lies above 1.70 V needs a negative code.
+
+## Results at typical
+
+Schematic with estimated wire loads (no block is drawn yet), tt 1.80 V 27 C, code 0 unless the
+figure is after trim. Every figure is from the full sign-off run, `signoff run signoff/lahtr.toml`
+(the run behind `make test`), bench named beside it; report in build/signoff/lahtr/.
+
+| figure | typical | limit | bench |
+|---|---|---|---|
+| flag delay, droop 1.73 -> 1.67 V in 2 ns, worst of 4 phases | 4.39 ns (5.57 ns at ss, the worst corner) | 8 ns | droop |
+| input filter time constant (clock stopped high / low) | 1.21 / 0.79 ns | near 1 ns | droop |
+| clock to valid flag, 5 mV overdrive | 0.96 ns (1.22 ns at ss) | 1.5 ns | delay |
+| inputs' common-mode dip at integration start | 176 mV | (DR-2: see pending) | delay |
+| offset sigma before trim, 48 samples | 4.70 mV | 8 mV (5 stretch) | trim |
+| residual after trim, worst of 48 samples | 0.85 mV (1.01 mV at sf, the worst corner) | 1.5 mV | trim |
+| local trim step at the codes used | 1.62-1.84 mV (2.01-2.28 mV at sf, 105 C) | (DR-3: 2.6 mV) | trim |
+| decision memory, from above minus from below | -0.08 to -0.03 mV (to -0.93 mV at ss) | (DR-11: 0.5 mV) | trim |
+| trim step, mean over -15..+15 | 1.85 mV | 1.5-2.5 mV | trimdac |
+| first trim steps (+1, -1) | 1.67, 1.65 mV | 1.6-1.7 mV aimed | trimdac |
+| trim range, the smaller side | 26.8 mV | 25 mV | trimdac |
+| supply shift 1.71 vs 1.89 V, worst of codes -15, 0, +15 | 1.10 mV (1.62 mV at sf) | 3 mV | psr |
+| wrong decisions at 5 mV with 50 mV pp 100 MHz ripple | 0 of 552 (0 at every corner) | 0 | ripple |
+| power (AVDD and the rail's divider current) | 161 uW | 200 uW | power |
+| input noise (an estimate from .noise) | 0.54 mV rms | 1 mV (stretch) | noise |
+
+Power by block at tt (`make power-breakdown`, a copy of lahtr.spice with an ammeter on each block's
+supply; schematic): divider 32.4 uW, clock_gen 45.2, first stage 45.7, latch 31.0, trim_decode 6.8
+(its register clock gated), sr_latch 0.01; 161.1 uW in all.
+
+The design has no feedback amplifier and no self-biased block: the comparator is clocked and
+dynamic (its first stage integrates on a clocked tail and the latch regenerates from a clocked
+tail), the divider and the replica are passive, and the clock buffers and logic are static CMOS.
+Nothing closes a linear loop whose phase margin could be judged, and nothing has a second stable
+operating point at power-up to be started out of. So no stability and no start-up rows apply; the
+latches start from either state and the first decision (or, for the trim register, the first
+falling edge with a changed code) sets them.
+
+## Commands
+
+The main job, the droop detected at typical on transistors (prints the flag delay of each crossing
+phase and the worst, and writes build/droop_tt.png):
+
+    make droop
+
+The tests: the measurement code's unit tests, then `signoff run` on each configuration in
+`signoff/`, then the list of what is open:
+
+    make test
+
+CI runs `.ci/run`, which installs the pinned Python packages in `.venv` and runs `make test`.
+
+## Tools it needs
+
+- `signoff`, the sign-off command of this machine: `signoff run signoff/lahtr.toml` judges every
+  row of the locked limits (`signoff/lahtr.limits.toml`, a copy of the lock). Only a last line of
+  SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
+  This landing ends in SIGNOFF OPEN.
+- ngspice 45 with its shared library libngspice (the command benches run many short transients in
+  one session), the SKY130 kit under `$PDK_ROOT` (sky130A: its combined device models and the
+  sky130_fd_sc_hd cells), Python 3.11 with `requirements.txt`, GNU make and patch.
+
+## Cost of the trim search (DR-9)
+
+One trim-search sample at one corner (code 0's threshold from above and below, the seeded search,
+and the repeat of the first threshold) cost on average 25 transients and 35 s of one core at tt,
+and 27-33 transients and 35-51 s at the other corners (the trim bench prints `transients` and
+`cpu_s` for each sample; full run). The whole `signoff run` took 34.7 minutes on this machine's 8
+cores (241 core-minutes), the 240 trim samples about 170 core-minutes of it; the CI figure of the
+landing is recorded in docs/design-notes.md.
+
+## Layout of the repository
+
+- `circuits/` the blocks; `benches/` the sign-off benches (decks, posts and command benches) and
+  `benches/blocks/` each leaf block's own check deck (`make blocks`);
+- `lahtr/` the measurement package (waveforms, searches, the bench fixture, the ngspice session);
+  `tests/` its tests, with `tests/cases/` (inputs written here) and `tests/faults/` (planted
+  faults: patches applied to a copy by signoff);
+- `signoff/` the configuration, the locked limits and the pending list; `docs/` the design notes
+  and the review table; `tools/` the power breakdown and the droop plot.
