@@ -97,6 +97,10 @@ The tests: the measurement code's unit tests, then `signoff run` on each configu
 
     make test
 
+![Droop at typical: the rail through 1.70 V at four clock phases and FLAG](docs/droop_tt.png)
+
+The plot above is from `make droop` (schematic, tt; made by tools/plot_droop.py).
+
 CI runs `.ci/run`, which installs the pinned Python packages in `.venv` and runs `make test`.
 
 ## Tools it needs
