@@ -52,8 +52,9 @@ code. A part whose threshold lies above 1.70 V needs a negative code.
 ## Results at typical
 
 Schematic with estimated wire loads (no block is drawn yet), tt 1.80 V 27 C, code 0 unless the
-figure is after trim. Every figure is from the full sign-off run, `signoff run signoff/lahtr.toml`
-(the run behind `make test`), bench named beside it; report in build/signoff/lahtr/.
+figure is after trim. Every figure is from the sign-off run of CI, `signoff run signoff/lahtr.toml`
+(the run behind `make test`, here `.ci/run` in a clean clone with an empty HOME, which ended in
+SIGNOFF OPEN), bench named beside it; report in build/signoff/lahtr/.
 
 | figure | typical | limit | bench |
 |---|---|---|---|
@@ -64,12 +65,12 @@ figure is after trim. Every figure is from the full sign-off run, `signoff run s
 | offset sigma before trim, 48 samples | 4.70 mV | 8 mV (5 stretch) | trim |
 | residual after trim, worst of 48 samples | 0.85 mV (1.01 mV at sf, the worst corner) | 1.5 mV | trim |
 | local trim step at the codes used | 1.62-1.84 mV (2.01-2.28 mV at sf, 105 C) | (DR-3: 2.6 mV) | trim |
-| decision memory, from above minus from below | -0.08 to -0.03 mV (to -0.93 mV at ss) | (DR-11: 0.5 mV) | trim |
+| decision memory, from above minus from below | -0.08 to -0.02 mV (to -0.89 mV at ss) | (DR-11: 0.5 mV) | trim |
 | trim step, mean over -15..+15 | 1.85 mV | 1.5-2.5 mV | trimdac |
 | first trim steps (+1, -1) | 1.67, 1.65 mV | 1.6-1.7 mV aimed | trimdac |
 | trim range, the smaller side | 26.8 mV | 25 mV | trimdac |
 | supply shift 1.71 vs 1.89 V, worst of codes -15, 0, +15 | 1.10 mV (1.62 mV at sf) | 3 mV | psr |
-| wrong decisions at 5 mV with 50 mV pp 100 MHz ripple | 0 of 552 (0 at every corner) | 0 | ripple |
+| wrong decisions at 5 mV with 50 mV pp 100 MHz ripple | 0 of 480 (0 at every corner) | 0 | ripple |
 | power (AVDD and the rail's divider current) | 161 uW | 200 uW | power |
 | input noise (an estimate from .noise) | 0.54 mV rms | 1 mV (stretch) | noise |
 
@@ -116,11 +117,16 @@ CI runs `.ci/run`, which installs the pinned Python packages in `.venv` and runs
 ## Cost of the trim search (DR-9)
 
 One trim-search sample at one corner (code 0's threshold from above and below, the seeded search,
-and the repeat of the first threshold) cost on average 25 transients and 35 s of one core at tt,
-and 27-33 transients and 35-51 s at the other corners (the trim bench prints `transients` and
-`cpu_s` for each sample; full run). The whole `signoff run` took 34.7 minutes on this machine's 8
-cores (241 core-minutes), the 240 trim samples about 170 core-minutes of it; the CI figure of the
-landing is recorded in docs/design-notes.md.
+and the repeat of the first threshold) costs on average 28 transients and 115 s of one core at tt,
+and 29-32 transients and 112-119 s at the other corners, with eight samples running at once (the
+trim bench prints `transients` and `cpu_s` for each sample; CI run in a clean clone, below). The
+same tt sample run alone takes 65 s: eight runs at once are 1.7 times slower each on this machine.
+
+The whole CI run (`.ci/run` in a clean clone with an empty HOME, ending in SIGNOFF OPEN) took
+4985 s, 83 minutes, on this machine's 8 cores: the unit tests 26 s, the spec runs 4714 s (the 240
+trim samples from 12:18 to 13:17, the ripple bench's slow corners the last 17 minutes) and the
+faults 217 s. That is far over the 30 minutes aimed at (pending trim_search_cost); an earlier run of
+the same design on a faster machine took 34.7 minutes (design notes, note 12).
 
 ## Layout of the repository
 

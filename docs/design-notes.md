@@ -110,8 +110,9 @@ Runs named `signoff sim ... BENCH --corner C` were made from the project's root.
   the same (pole and kick recovery within 0.01%), which is what the replica is for; kept.
 
 ## 10. Decision memory at the cold corners
-- Symptom: memory_mv (threshold from above minus from below, code 0) of -0.93 to -0.43 mV at ss
-  and to -0.33 mV at sf and fs, against -0.08 to -0.03 mV at tt (full run, 48 samples a corner);
+- Symptom: memory_mv (threshold from above minus from below, code 0) of -0.89 to -0.42 mV at ss
+  and to -0.30 mV at sf and -0.33 mV at fs, against -0.08 to -0.02 mV at tt (CI run in a clean
+  clone, 48 samples a corner; the full run before it read -0.93 mV at ss);
   the nominal circuit at ss gives -0.61 mV (a dev run of lahtr.threshold).
 - Cause, not yet shown: a likely path is the latch output's swing coupling through the release
   device's gate-drain capacitance into its integration node, so that the two nodes start the
@@ -150,3 +151,28 @@ Runs named `signoff sim ... BENCH --corner C` were made from the project's root.
 - ngspice's input-referred noise spectrum divides by the gain at each frequency, which blows up
   above the filter's pole: the noise post integrates the output noise and divides by the
   low-frequency gain.
+- Repeating one trim sample by hand, outside signoff, gave another offset (tt seed 1: -2.25 mV
+  against +2.68 mV in CI): signoff's start-up file (build/signoff/lahtr/spice/.spiceinit, found
+  through SPICE_USERINIT_DIR) sets `ngbehavior=hsa`, which changes how the kit's netlist is read
+  and so the mismatch draw. With SPICE_USERINIT_DIR set to that folder the hand run repeats CI's
+  figures to the last digit.
+
+## 12. CI takes 83 minutes, not 30 (DR-9; pending trim_search_cost)
+- Symptom: `.ci/run` in a clean clone with an empty HOME took 4985 s on this machine's 8 cores
+  (spec runs 4714 s, faults 217 s, unit tests 26 s). The 240 trim samples took 59 minutes, at
+  112-119 s of one core a sample on average by corner (28-32 transients); ripple's slow corners
+  took the last 17 minutes. The same `signoff run` of the same design took 34.7 minutes on the
+  machine of an earlier run, at 35-51 s a sample.
+- Cause: the cost is the transistor-level transient itself, about 2 s of one core for a 10.3 ns
+  run of the whole detector with the kit's BSIM4 models at 50 ps print step, 28-32 of them a
+  sample (two thresholds at code 0, the seeded search, the repeat). This machine is slower per
+  core than the earlier one, and eight runs at once are 1.7 times slower each than one alone (tt
+  sample 1: 65 s alone, 111 s in CI).
+- Attempt 1: KLU in place of Sparse 1.3 in the fixture (a scratch copy, tt sample 1 alone): 61 s
+  against 65 s, the same thresholds. Not worth a change: the solver is not where the time goes.
+- Attempt 2: a 200 ps print step in place of 50 ps (so a longer largest step): 47 s, but code 0's
+  threshold moved by 0.27 mV, over five times the search's 0.05 mV resolution. Rejected: the
+  trim rows' accuracy comes first.
+- Open (pending trim_search_cost). The next attempts: fewer transients a sample (the memory
+  approach from below measured on 12 samples a corner, not 48, if the trim rows allow it), and a
+  shorter transient (the first decision's 2.7 ns settling shared between plans).
