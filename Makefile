@@ -23,7 +23,7 @@ droop:
 	signoff sim signoff/lahtr.toml droop --corner tt
 	$(PY) tools/plot_droop.py build/signoff/lahtr.sim.droop/spec/droop/tt build/droop_tt.png
 
-# Longer records, outside CI (results recorded in docs/design-notes.md).
+# Longer records, outside CI (results recorded in README.md, Results at typical).
 trimdac-all:
 	LAHTR_TRIMDAC_ALL=1 signoff sim signoff/lahtr.toml trimdac --corner tt
 

@@ -78,6 +78,11 @@ Power by block at tt (`make power-breakdown`, a copy of lahtr.spice with an amme
 supply; schematic): divider 32.4 uW, clock_gen 45.2, first stage 45.7, latch 31.0, trim_decode 6.8
 (its register clock gated), sr_latch 0.01; 161.1 uW in all.
 
+Trim transfer over every code at tt (`make trimdac-all`, a longer record outside CI; schematic,
+194 transients, 374 s of one core): monotonic from -26.75 mV at code -15 to +28.73 mV at +15; the
+steps between neighbouring codes run from 1.54 mV (-8 to -7) to 2.24 mV (+14 to +15), -17% to +21%
+of the 1.85 mV mean step.
+
 The design has no feedback amplifier and no self-biased block: the comparator is clocked and
 dynamic (its first stage integrates on a clocked tail and the latch regenerates from a clocked
 tail), the divider and the replica are passive, and the clock buffers and logic are static CMOS.
@@ -93,14 +98,14 @@ phase and the worst, and writes build/droop_tt.png):
 
     make droop
 
+![Droop at typical: the rail through 1.70 V at four clock phases and FLAG](docs/droop_tt.png)
+
+The plot is from that command (schematic, tt; made by tools/plot_droop.py).
+
 The tests: the measurement code's unit tests, then `signoff run` on each configuration in
 `signoff/`, then the list of what is open:
 
     make test
-
-![Droop at typical: the rail through 1.70 V at four clock phases and FLAG](docs/droop_tt.png)
-
-The plot above is from `make droop` (schematic, tt; made by tools/plot_droop.py).
 
 CI runs `.ci/run`, which installs the pinned Python packages in `.venv` and runs `make test`.
 
@@ -124,7 +129,7 @@ same tt sample run alone takes 65 s: eight runs at once are 1.7 times slower eac
 
 The whole CI run (`.ci/run` in a clean clone with an empty HOME, ending in SIGNOFF OPEN) took
 4985 s, 83 minutes, on this machine's 8 cores: the unit tests 26 s, the spec runs 4714 s (the 240
-trim samples from 12:18 to 13:17, the ripple bench's slow corners the last 17 minutes) and the
+trim samples 59 minutes of it, the ripple bench's slow corners the last 17 minutes) and the
 faults 217 s. That is far over the 30 minutes aimed at (pending trim_search_cost); an earlier run of
 the same design on a faster machine took 34.7 minutes (design notes, note 12).
 
