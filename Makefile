@@ -1,33 +1,40 @@
 # Lahtr: supply-droop detector IP on SKY130. `make test` is the project's test command (CI runs it).
 PY       := .venv/bin/python
+VENV     := .venv/installed
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test unit signoff pending droop trimdac-all power-breakdown blocks clean
 
 test: unit signoff pending
 
+# The project's own Python environment, pinned; every target that runs Python makes it first.
+$(VENV): requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # Measurement code: known answers, both orders of every worst, missing and garbled inputs.
-unit:
+unit: $(VENV)
 	$(PY) -m pytest -q tests
 
 # The sign-off: every configuration, whole. Only a last line of SIGNOFF PASS is signed off;
 # SIGNOFF OPEN means that all that failed stands in signoff/pending.
-signoff:
+signoff: $(VENV)
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
 # The main job: the droop detected at typical on transistors; prints the flag delay, writes build/droop_tt.png.
-droop:
+droop: $(VENV)
 	signoff sim signoff/lahtr.toml droop --corner tt
 	$(PY) tools/plot_droop.py build/signoff/lahtr.sim.droop/spec/droop/tt build/droop_tt.png
 
 # Longer records, outside CI (results recorded in README.md, Results at typical).
-trimdac-all:
+trimdac-all: $(VENV)
 	LAHTR_TRIMDAC_ALL=1 signoff sim signoff/lahtr.toml trimdac --corner tt
 
-power-breakdown:
+power-breakdown: $(VENV)
 	$(PY) tools/power_breakdown.py build/power_breakdown
 
 blocks:

@@ -1,22 +1,16 @@
-* Lahtr droop bench: the whole detector on transistors, the rail falling through the trip point
-* The rail starts 30 mV above the trip point (1.70 V at code 0), falls 60 mV in 2 ns and stays 30 mV
-* below; four runs put the crossing at four phases 1 ns apart in the 4 ns cycle. Two more runs with
-* the clock stopped (high: the first stage in evaluation, the largest input capacitance; low: in
-* reset) give the input filter's time constant (DR-1). benches/droop_post.py measures.
-* Bench: rail through 2 ohm; reference from {vref} through 50 ohm; clock through a kit buffer; TRIM
-* pins at code 0 through 1 kohm; FLAG into a kit flip-flop. The clock driver and the flip-flop run
-* from their own supply (VBENCH) at the analog supply's level.
+* Lahtr droop bench
 .include ../circuits/core.spice
 .include ../circuits/lahtr.spice
+* rail from 30 mV above the trip point, 60 mV down in 2 ns
 .param trip=1.70 tdrop=20n tstep=50n chigh=1 clow=0
 VAVDD avdd 0 {vdd}
-VBENCH vbench 0 {vdd}
 VRAIL rail_src 0 pwl(0 {trip+0.03} {tdrop} {trip+0.03} {tdrop+2n} {trip-0.03} {tstep} {trip-0.03} {tstep+1p} {trip+0.03})
 RRAIL rail_src vsense 2
 VREFS vref_src 0 {vref}
 RREF vref_src vref 50
-VCLK clk_src 0 pulse({vdd*chigh} {vdd*clow} 0.5n 50p 50p 1.95n 4n)
-XCLKDRV clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4
+* clock stopped high or low for the filter runs
+VCLK clk_src 0 pulse({vdd*chigh} {vdd*clow} 0.5n 60p 60p 1.94n 4n)
+RCLK clk_src clk 100
 VTRIM trim_src 0 0
 RT4 trim_src trim4 1k
 RT3 trim_src trim3 1k
@@ -24,7 +18,7 @@ RT2 trim_src trim2 1k
 RT1 trim_src trim1 1k
 RT0 trim_src trim0 1k
 XDUT vsense vref clk trim4 trim3 trim2 trim1 trim0 flag avdd 0 lahtr
-XLOAD clk flag 0 0 vbench vbench flag_q sky130_fd_sc_hd__dfxtp_1
+CFLAG flag 0 5f
 .control
 set wr_singlescale
 set wr_vecnames

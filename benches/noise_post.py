@@ -28,7 +28,10 @@ here says so. Method (benches/noise.sp builds the circuits):
    overdrive gives a shorter T than a decision at the trip point, and a shorter window passes
    more noise, so the estimate leans high.
 
-Left out: the noise of the latch and of what follows it, which reaches the input divided by the
+Left out: the swing of the integration nodes, which the ideal sources of step 1 hold still, so
+its feedback onto the inputs through the pair's gate-drain capacitance and the neutralisation
+devices (equal and opposite, within the few per cent that the delay bench's diff_kept_300ps
+shows) is not in the gain G0 or the spectra; the noise of the latch and of what follows it, which reaches the input divided by the
 first stage's gain, (gm/I)(AVDD - V_release); the trim banks' noise (their channels sit between
 equal bit-line potentials); the reference source's own noise (ideal); the noise folded by the
 clock (no periodic analysis); and the change of the first stage's operating point along the

@@ -1,15 +1,3 @@
-"""Trim bench: one mismatch sample at one corner, on the whole detector through the divider.
-
-Prints (comparator-referred, mV; the rail sees 1.82 times more):
-  offset_mv    threshold at code 0 approached from above, minus 0.935 V (signed)
-  residual_mv  |threshold - 0.935 V| at the code the seeded search found at this corner and sample
-  code         that code (-15..+15)
-  step_mv      the local step: |threshold difference| of the two codes either side of the target
-  memory_mv    at code 0, threshold approached from above minus from below (previous decision 0 or 1)
-  transients, cpu_s   the cost of this sample (DR-9)
-Fails (non-zero exit) when a search can't finish within its count or a threshold does not repeat.
-"""
-
 import sys
 import time
 from pathlib import Path
@@ -23,7 +11,7 @@ from lahtr.search import trim_search  # noqa: E402
 from lahtr.threshold import TARGET, Detector, predicted  # noqa: E402
 
 FIRST_STEP = 1.6e-3  # V, the typical corner's first step: seeds the search only
-OFFSET_SPAN = 20e-3  # V: the predicted bracket of code 0's threshold is TARGET +/- this
+OFFSET_SPAN = 6e-3  # V: code 0's threshold is first probed at TARGET +/- this
 
 
 def main():
@@ -32,30 +20,33 @@ def main():
     with Session(corner.folder / "ngspice.log") as session:
         fixture = Fixture(session, corner.folder, corner.header, corner.netlist, corner.root, corner.vdd)
         detector = Detector(fixture)
-        zero = detector.threshold(0, TARGET - OFFSET_SPAN, TARGET + OFFSET_SPAN, both=True, widen=OFFSET_SPAN)
+        zero = detector.threshold(0, TARGET, OFFSET_SPAN, both=True)
         offset = zero.above - TARGET
         measured = {0: zero.above}
-        scale = [1.0]  # the corner's step against the typical one, learnt from each code measured
+        scale = [1.0]  # the corner's step against the typical one, learnt from the first code measured
 
         def threshold_at(code):
             anchor = min(measured, key=lambda known: abs(known - code))
-            guess = measured[anchor] + scale[0] * (predicted(code, FIRST_STEP) - predicted(anchor, FIRST_STEP))
-            half = 0.6e-3 if anchor != 0 and abs(code - anchor) == 1 else 1.2e-3  # a neighbour's step is known to ~0.1 mV
-            found = detector.threshold(code, guess - half, guess + half, widen=3e-3)
-            if anchor == 0 and code != 0:
+            shift = scale[0] * (predicted(code, FIRST_STEP) - predicted(anchor, FIRST_STEP))
+            span = 0.3e-3 + (0.05 if anchor != 0 else 0.2) * abs(shift)  # the step varies by 25% over the corners
+            guess = measured[anchor] + shift
+            found = detector.threshold(code, guess, span)
+            if anchor == 0:
                 scale[0] = (found.above - zero.above) / predicted(code, FIRST_STEP)
             measured[code] = found.above
             return found.above
 
         start = min(range(-15, 16), key=lambda code: abs(offset + predicted(code, FIRST_STEP)))
         result = trim_search(threshold_at, TARGET, offset, FIRST_STEP, max_thresholds=5, known={0: zero.above}, start=start)
-        detector.check_repeat(zero, 0)
+        detector.check_repeat(zero)
     figures.emit("offset_mv", offset * 1e3)
     figures.emit("residual_mv", abs(result.residual) * 1e3)
     figures.emit("code", result.code)
     figures.emit("step_mv", result.step * 1e3)
     figures.emit("memory_mv", (zero.above - zero.below) * 1e3)
-    figures.emit("transients", detector.transients)
+    figures.emit("memory_abs_mv", abs(zero.above - zero.below) * 1e3)
+    figures.emit("transients", session.transients)
+    figures.emit("timepoints", session.timepoints)
     figures.emit("cpu_s", time.process_time() - started)
     figures.note(f"corner {corner.name}, seed {corner.seed}; codes measured: "
                  + ", ".join(f"{code}: {value * 1e3:.3f} mV" for code, value in sorted(measured.items()))

@@ -1,15 +1,3 @@
-"""Trim DAC bench: the threshold against the trim code, on the whole detector through the divider.
-
-Prints (comparator-referred, mV):
-  step_mv      mean step over the full range: (threshold(+15) - threshold(-15)) / 30
-  range_mv     the smaller full-scale excursion from code 0: min(thr(+15) - thr(0), thr(0) - thr(-15))
-  step_p1_mv, step_m1_mv   the first steps: thr(+1) - thr(0) and thr(0) - thr(-1)
-  step_p2_mv, step_m2_mv   the second steps: thr(+2) - thr(+1) and thr(-1) - thr(-2)
-  shift_k_mv   for each code k measured (k = m15 ... p15), thr(k) - thr(0); every code when the
-               environment has LAHTR_TRIMDAC_ALL=1 (make trimdac-all, outside CI)
-Signed figures keep the trim's sign convention: a positive code raises the threshold.
-"""
-
 import os
 import sys
 import time
@@ -37,25 +25,26 @@ def main():
     with Session(corner.folder / "ngspice.log") as session:
         fixture = Fixture(session, corner.folder, corner.header, corner.netlist, corner.root, corner.vdd)
         detector = Detector(fixture)
-        thresholds = {0: detector.threshold(0, TARGET - 20e-3, TARGET + 20e-3, widen=20e-3).above}
+        thresholds = {0: detector.threshold(0, TARGET, 6e-3).above}
         scale = 1.0
         for code in codes[1:]:
             anchor = min(thresholds, key=lambda known: abs(known - code))
-            guess = thresholds[anchor] + scale * (predicted(code, FIRST_STEP) - predicted(anchor, FIRST_STEP))
-            half = 1.5e-3 if abs(code - anchor) <= 2 else 4e-3
-            thresholds[code] = detector.threshold(code, guess - half, guess + half, widen=2 * half).above
+            shift = scale * (predicted(code, FIRST_STEP) - predicted(anchor, FIRST_STEP))
+            span = 0.3e-3 + (0.05 if code == 1 or anchor != 0 else 0.2) * abs(shift)
+            thresholds[code] = detector.threshold(code, thresholds[anchor] + shift, span).above
             if code == 1:
                 scale = (thresholds[1] - thresholds[0]) / predicted(1, FIRST_STEP)
-    t = {code: value * 1e3 for code, value in thresholds.items()}
-    figures.emit("step_mv", (t[15] - t[-15]) / 30)
-    figures.emit("range_mv", min(t[15] - t[0], t[0] - t[-15]))
-    figures.emit("step_p1_mv", t[1] - t[0])
-    figures.emit("step_m1_mv", t[0] - t[-1])
-    figures.emit("step_p2_mv", t[2] - t[1])
-    figures.emit("step_m2_mv", t[-1] - t[-2])
-    for code in sorted(t):
-        figures.emit(name(code), t[code] - t[0])
-    figures.emit("transients", detector.transients)
+    mv = {code: value * 1e3 for code, value in thresholds.items()}
+    figures.emit("step_mv", (mv[15] - mv[-15]) / 30)
+    figures.emit("range_mv", min(mv[15] - mv[0], mv[0] - mv[-15]))
+    figures.emit("step_p1_mv", mv[1] - mv[0])
+    figures.emit("step_m1_mv", mv[0] - mv[-1])
+    figures.emit("step_p2_mv", mv[2] - mv[1])
+    figures.emit("step_m2_mv", mv[-1] - mv[-2])
+    for code in sorted(mv):
+        figures.emit(name(code), mv[code] - mv[0])
+    figures.emit("transients", session.transients)
+    figures.emit("timepoints", session.timepoints)
     figures.emit("cpu_s", time.process_time() - started)
 
 

@@ -1,23 +1,16 @@
-"""The lahtr top in its bench, in one ngspice session: what the command benches drive and read.
+"""The lahtr top in its testbench, in one ngspice session: what the command benches drive and read.
 
-The bench around the IP, as the specification asks:
-- the sensed rail from a DC source through 2 ohm (VRAIL, set by `rail`);
-- the reference from a 0.935 V source through 50 ohm (a buffered reference; the datasheet states
-  this source impedance);
-- the clock from an ideal 250 MHz pulse with 50 ps edges through a kit buffer sky130_fd_sc_hd__buf_4
-  (a real driver with real edges);
+The testbench around the IP:
+- the sensed rail from a PWL source through 2 ohm (VRAIL: a level, or a schedule of levels);
+- the reference from a 0.935 V source through 50 ohm;
+- the clock from a 250 MHz pulse with 60 ps edges through 100 ohm, a driver's output resistance;
 - each TRIM pin from a PWL source with 100 ps edges through 1 kohm;
-- FLAG into the D input of a kit flip-flop sky130_fd_sc_hd__dfxtp_1 clocked by the same clock;
-- AVDD from a source at the corner's (or the bench's) supply, optionally with a sine ripple in series;
-  the clock driver and the flip-flop load, which are the bench's and not the IP's, run from their
-  own supply at the same DC level (no ripple), so that their current is not the IP's.
+- FLAG into 5 fF, the D pin of a kit flip-flop (1.7 fF in its Liberty) and its route;
+- AVDD from a source at the corner's (or the bench's) supply, optionally with a sine ripple in series.
 
-Time plan of one evaluation (all times from t = 0, seconds): the clock starts high, so the
-operating point has the trim registers' master latches transparent and defined, falls at
-0.5 ns, and rises at 2.5 + 4 (i - 1) ns for decision i = 1, 2, ... The code of decision i is
-put on the pins 0.2 ns after the rising edge of decision i - 1 (for i = 1, from t = 0), and the
-registers take it at the falling edge before decision i. FLAG is read 3.5 ns after the rising
-edge of its decision, just before the next one.
+The clock starts high, falls at 0.5 ns and rises at 2.5 + 4 (i - 1) ns for decision i. The code of
+decision i is put on the pins 0.2 ns after the rising edge of decision i - 1 (for i = 1, from
+t = 0), and the register takes it at the falling edge before decision i.
 """
 
 from dataclasses import dataclass
@@ -34,6 +27,10 @@ CODE_AFTER = 0.2e-9
 RATIO = 0.55
 VREF = 0.935
 TRIM_EDGE = 100e-12
+CLOCK_EDGE = 60e-12
+RAIL_EDGE = 100e-12
+WINDOW = 1.4e-9  # after a decision's clock edge: the latch's regeneration, recorded for a margin
+MARGIN_STEP = 2e-12
 
 
 def bits(code):
@@ -70,8 +67,18 @@ def schedule_pwl(schedule, bit_index, vdd):
     return points
 
 
+def rail_pwl(levels, change_after=CODE_AFTER):
+    """PWL points for the rail source: levels[i] (volts) for decision i + 1, each change starting
+    change_after the clock's rising edge of the decision before and taking RAIL_EDGE."""
+    points = [(0.0, float(levels[0]))]
+    for decision in range(2, len(levels) + 1):
+        start = rise_time(decision - 1) + change_after
+        points += [(start, float(levels[decision - 2])), (start + RAIL_EDGE, float(levels[decision - 1]))]
+    return points
+
+
 def pwl_text(points):
-    return " ".join(f"{time:.6e} {volts:.6g}" for time, volts in points)
+    return " ".join(f"{time:.6e} {volts:.9g}" for time, volts in points)
 
 
 @dataclass
@@ -86,15 +93,15 @@ class Record:
 
 
 class Fixture:
-    """Writes the bench deck around lahtr into folder, loads it into the session and runs evaluations.
+    """Writes the testbench deck around lahtr into folder, loads it into the session and runs evaluations.
 
     header and netlist are the files signoff gives a command ($SIGNOFF_HEADER, $SIGNOFF_NETLIST);
-    root is the project's root (for circuits/core.spice and circuits/lahtr.spice). avdd is the analog
-    supply; ripple is None or (amplitude_volts, frequency_hz, phase_degrees). probes are extra nodes to
-    save, as ngspice names them (v(xdut.inp) and so on).
+    root is the project's root (for circuits/lahtr.spice, and circuits/core.spice while the netlist
+    does not define the core). avdd is the analog supply; ripple is None or (amplitude_volts,
+    frequency_hz, phase_degrees). probes are extra nodes to save, as ngspice names them.
     """
 
-    SAVED = ["v(clk)", "v(flag)", "v(vsense)"]
+    SAVED = ["v(clk)", "v(flag)", "v(xdut.outp)", "v(xdut.outn)"]
 
     def __init__(self, session, folder, header, netlist, root, avdd, ripple=None, probes=(), codes=(0,), rail=1.70,
                  vref=VREF):
@@ -113,34 +120,38 @@ class Fixture:
             supply = f"VAVDD avdd_dc 0 dc {vdd:.6g}\nVRIP avdd avdd_dc dc 0 sin(0 {amplitude:.6g} {frequency:.6g} 0 0 {phase:.6g})"
         else:
             supply = f"VAVDD avdd 0 dc {vdd:.6g}"
-        supply += f"\nVBENCH vbench 0 dc {vdd:.6g}"
         trims = []
         for index, pin in enumerate(["trim4", "trim3", "trim2", "trim1", "trim0"]):
             trims.append(f"VT{index} {pin}_src 0 pwl({pwl_text(trim_pwl(self.codes, index, vdd))})")
             trims.append(f"RT{index} {pin}_src {pin} 1k")
+        includes = [f'.include "{header}"', f'.include "{netlist}"']
+        if not defines(netlist, "core"):
+            includes.append(f'.include "{root / "circuits" / "core.spice"}"')
+        includes.append(f'.include "{root / "circuits" / "lahtr.spice"}"')
         return "\n".join([
-            "* lahtr bench fixture (written by lahtr/fixture.py)",
-            f'.include "{header}"',
-            f'.include "{netlist}"',
-            f'.include "{root / "circuits" / "core.spice"}"',
-            f'.include "{root / "circuits" / "lahtr.spice"}"',
+            "* lahtr testbench (written by lahtr/fixture.py)",
+            *includes,
             supply,
-            f"VRAIL rail_src 0 dc {rail:.9g}",
+            f"VRAIL rail_src 0 pwl(0 {rail:.9g})",
             "RRAIL rail_src vsense 2",
             f"VREFS vref_src 0 dc {vref:.9g}",
             "RREF vref_src vref 50",
-            f"VCLK clk_src 0 pulse({vdd:.6g} 0 0.5n 50p 50p 1.95n 4n)",
-            "XCLKDRV clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4",
+            f"VCLK clk_src 0 pulse({vdd:.6g} 0 0.5n {CLOCK_EDGE:.3g} {CLOCK_EDGE:.3g} {PERIOD / 2 - CLOCK_EDGE:.6g} {PERIOD:.3g})",
+            "RCLK clk_src clk 100",
             *trims,
             "XDUT vsense vref clk trim4 trim3 trim2 trim1 trim0 flag avdd 0 lahtr",
-            "XLOAD clk flag 0 0 vbench vbench flag_q sky130_fd_sc_hd__dfxtp_1",
+            "CFLAG flag 0 5f",
             ".save time " + " ".join(self.probes),
             ".end",
         ]) + "\n"
 
     def rail(self, volts):
-        """Set the rail's DC level (volts) for the next transient."""
-        self.session.command(f"alter vrail dc = {volts:.9g}")
+        """Hold the rail at one level (volts) for the next transient."""
+        self.session.command(f"alter @vrail[pwl] = [ 0 {volts:.9g} ]")
+
+    def rail_levels(self, levels):
+        """The rail's level for each decision of the next transient (volts), changing just after the edges."""
+        self.session.command(f"alter @vrail[pwl] = [ {pwl_text(rail_pwl(levels))} ]")
 
     def set_codes(self, codes):
         """The trim code of each decision of the next transient."""
@@ -154,34 +165,56 @@ class Fixture:
         for index in range(5):
             self.session.command(f"alter @vt{index}[pwl] = [ {pwl_text(schedule_pwl(schedule, index, self.avdd))} ]")
 
-    def run(self, decisions, step="20p"):
-        """One transient through the given number of decisions; returns a Record."""
-        stop = rise_time(decisions) + READ_AFTER + 0.3e-9
+    def run(self, decisions, step="50p", tail=READ_AFTER + 0.3e-9):
+        """One transient through the given number of decisions, ending tail after the last clock edge."""
+        stop = rise_time(decisions) + tail
         self.session.destroy()
         self.session.tran(step, f"{stop:.6e}")
         time = self.session.vector("time")
         nodes = {name: self.session.vector(name) for name in self.probes}
         return Record(time, nodes)
 
-    def flags(self, record, decisions, unsure=()):
-        """FLAG (0/1) read 3.5 ns after each decision's clock edge at the CLK pin.
+    def edges(self, record, decisions):
+        """The CLK pin's rising edges (vdd/2) of the first decisions."""
+        found = wave.crossings(record.time, record["v(clk)"], self.avdd / 2, "rise")
+        if len(found) < decisions:
+            raise wave.WaveError(f"the CLK pin rose {len(found)} times, fewer than {decisions} decisions")
+        return found[:decisions]
+
+    def flags(self, record, decisions, unsure=(), after=READ_AFTER):
+        """FLAG (0/1) read `after` each decision's clock edge at the CLK pin.
 
         An undecided level is an error (WaveError), except at the decisions (1, 2, ...) listed in
-        unsure, which read None: a pre-decision may sit so near its threshold that the latch is
-        still resolving when it is read; its caller counts it as not forced.
+        unsure, which read None.
         """
-        edges = wave.crossings(record.time, record["v(clk)"], self.avdd / 2, "rise")
-        if len(edges) < decisions:
-            raise wave.WaveError(f"the CLK pin rose {len(edges)} times, fewer than {decisions} decisions")
         found = []
-        for number, edge in enumerate(edges[:decisions], start=1):
+        for number, edge in enumerate(self.edges(record, decisions), start=1):
             try:
-                found.append(int(wave.logic_at(record.time, record["v(flag)"], [edge + READ_AFTER], self.avdd)[0]))
+                found.append(int(wave.logic_at(record.time, record["v(flag)"], [edge + after], self.avdd)[0]))
             except wave.WaveError:
                 if number not in unsure:
                     raise
                 found.append(None)
         return found
+
+    def margin(self, record, decision):
+        """The latch's signed regeneration, v(OUTN) - v(OUTP), on a grid from decision's clock edge at
+        the CLK pin to WINDOW after it: positive towards a flag (rail below the threshold)."""
+        edge = self.edges(record, decision)[-1]
+        if edge + WINDOW > record.time[-1]:
+            raise wave.WaveError("the record ends before the decision's margin window")
+        grid = edge + np.arange(0.0, WINDOW + MARGIN_STEP / 2, MARGIN_STEP)
+        return np.interp(grid, record.time, record["v(xdut.outn)"] - record["v(xdut.outp)"])
+
+
+def defines(netlist, name):
+    """True when the netlist file defines the subcircuit name (a drawn core arrives in signoff's netlist)."""
+    wanted = name.lower()
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == wanted:
+            return True
+    return False
 
 
 def rail_for(comparator_volts):

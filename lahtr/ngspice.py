@@ -201,13 +201,15 @@ class Session:
     """The one ngspice session of this process. log_path receives all ngspice output.
 
     spiceinit names a start-up file to use instead of the one the ngspice program would find.
-    Counters: transients (runs of tran started) and cpu_seconds (this process's CPU time inside ngspice calls).
+    Counters: transients (runs of tran started), timepoints (points of the finished ones) and cpu_seconds
+    (this process's CPU time inside ngspice calls).
     """
 
     def __init__(self, log_path, spiceinit=None):
         self.log_path = Path(log_path)
         self.spiceinit = spiceinit
         self.transients = 0
+        self.timepoints = 0
         self.cpu_seconds = 0.0
         self.circuit = False
         self.open = False
@@ -326,7 +328,9 @@ class Session:
         plot = (_state["lib"].ngSpice_CurPlot() or b"").decode()
         if not plot.startswith("tran"):
             raise SimulationError(f"the transient left no transient plot (current plot {plot!r})")
-        end = self.vector("time")[-1]
+        time = self.vector("time")
+        self.timepoints += len(time)
+        end = time[-1]
         if end < seconds(stop) * (1 - 1e-9):
             raise SimulationError(f"the transient ended at {end:.4e} s, before {stop}")
 

@@ -1,68 +1,11 @@
-"""Threshold and trim searches: pure logic around a callback that runs the circuit.
-
-Levels and thresholds are in whatever unit the callback uses (V or mV, comparator-referred or at
-the rail), the same unit throughout one search.
-"""
-
 import dataclasses
 import math
+
+import numpy as np
 
 
 class SearchError(RuntimeError):
     """A search that can't give a trustworthy answer: a bad bracket, a contradiction or its count limit."""
-
-
-def _flags(result, level):
-    """The pair (flag_from_above, flag_from_below) of decide(level), each 0 or 1."""
-    try:
-        pair = tuple(result)
-    except TypeError:
-        pair = ()
-    if len(pair) != 2 or any(flag not in (0, 1) for flag in pair):
-        raise SearchError(f"decide({level!r}) gave {result!r}, not a pair of flags 0 or 1")
-    return tuple(int(flag) for flag in pair)
-
-
-def bisect_two(decide, lo, hi, resolution, max_evals):
-    """Two thresholds at once: the one approached from above and the one approached from below.
-
-    decide(level) returns (flag_from_above, flag_from_below): the comparator's flag (1 = level below
-    its threshold) when its previous decision was 0 and when it was 1. Each threshold is where its
-    flag changes from 1 (below) to 0 (above). Every evaluation narrows each bracket that holds the
-    level; the next level is the midpoint of the wider bracket. Stops when both brackets are
-    narrower than resolution; raises SearchError when max_evals evaluations (lo and hi included)
-    come first, when decide(lo) is not (1, 1) or decide(hi) not (0, 0), or when a flag contradicts
-    monotonicity (1 at or above a level that gave 0, or 0 at or below one that gave 1).
-    Returns (threshold_above, threshold_below, evaluations), each the midpoint of its bracket.
-    """
-    if not (math.isfinite(lo) and math.isfinite(hi) and lo < hi):
-        raise SearchError(f"the bracket [{lo}, {hi}] is not an interval")
-    if not resolution > 0:
-        raise SearchError(f"resolution {resolution} is not positive")
-    if max_evals < 2:
-        raise SearchError("max_evals must allow at least the two ends of the bracket")
-    if _flags(decide(lo), lo) != (1, 1):
-        raise SearchError(f"at the low end {lo} the flags are not (1, 1): the bracket does not hold the thresholds")
-    if _flags(decide(hi), hi) != (0, 0):
-        raise SearchError(f"at the high end {hi} the flags are not (0, 0): the bracket does not hold the thresholds")
-    evaluations = 2
-    brackets = [[lo, hi], [lo, hi]]  # [highest level with flag 1, lowest level with flag 0]
-    while max(high - low for low, high in brackets) >= resolution:
-        if evaluations >= max_evals:
-            raise SearchError(f"{max_evals} evaluations left brackets of {[high - low for low, high in brackets]}")
-        low, high = max(brackets, key=lambda pair: pair[1] - pair[0])
-        level = (low + high) / 2
-        flags = _flags(decide(level), level)
-        evaluations += 1
-        for bracket, flag in zip(brackets, flags):
-            if bracket[0] < level < bracket[1]:
-                bracket[flag == 0] = level
-            elif flag == 1 and level >= bracket[1]:
-                raise SearchError(f"flag 1 at {level}, at or above {bracket[1]}, which gave 0")
-            elif flag == 0 and level <= bracket[0]:
-                raise SearchError(f"flag 0 at {level}, at or below {bracket[0]}, which gave 1")
-    (a_low, a_high), (b_low, b_high) = brackets
-    return (a_low + a_high) / 2, (b_low + b_high) / 2, evaluations
 
 
 @dataclasses.dataclass
@@ -134,66 +77,104 @@ def trim_search(threshold_at, target, offset, step_guess, k_min=-15, k_max=15, *
     return TrimResult(best, value - target, abs(there - here), bracketed, measured, calls)
 
 
-def bisect_lazy(decide, lo, hi, resolution, max_evals, widen):
-    """As bisect_two, but the bracket [lo, hi] is a prediction whose ends are not evaluated first.
+@dataclasses.dataclass
+class Probe:
+    """One evaluated level and the comparator's regeneration there: trace is the signed margin on a
+    time grid shared by every probe of a search, positive towards a flag (level below the threshold)."""
 
-    decide(level) returns (flag_from_above, flag_from_below). Each threshold's bracket starts as
-    [lo, hi] with both ends assumed (1 at lo, 0 at hi). The search halves the widest bracket; once
-    a bracket is narrower than resolution, any end of it that is still assumed is evaluated. An end
-    that proves wrong moves the bracket outward by widen (a threshold below lo: [lo - widen, lo],
-    the new low end assumed again), so a good prediction costs no evaluation of its ends.
-    Raises SearchError after max_evals evaluations or on a flag that contradicts monotonicity.
-    Returns (threshold_above, threshold_below, evaluations).
+    level: float
+    trace: np.ndarray
+
+    @property
+    def side(self):
+        """+1 when the decision is a flag (below the threshold), -1 when it is not."""
+        return 1 if self.trace[-1] > 0 else -1
+
+
+@dataclasses.dataclass
+class Crossing:
+    """A threshold found by interpolation: level, the bracket of probes on either side, the slope of the
+    margin there (volts of margin per volt of level, at the instant used) and every probe in order."""
+
+    level: float
+    low: Probe
+    high: Probe
+    slope: float
+    probes: list
+
+
+def instant(probes, saturation):
+    """The index of the last instant before any probe's margin reaches saturation in size, else the last
+    one. The latch amplifies linearly until then, and the later the instant, the less the first
+    stage's own early imbalance, which the regeneration outgrows, moves the zero of the margins."""
+    larger = np.max([np.abs(probe.trace) for probe in probes], axis=0)
+    reached = np.nonzero(larger >= saturation)[0]
+    return max(int(reached[0]) - 1, 0) if len(reached) else len(larger) - 1
+
+
+def interpolate(low, high, saturation):
+    """The level where the margin crosses zero between a probe below the threshold and one above, read
+    at instant(); returns (level, slope), slope in volts of margin per volt of level. Falls back to the
+    midpoint, with a slope of zero, when the two margins do not have opposite signs there."""
+    if not (low.level < high.level and low.side == 1 and high.side == -1):
+        raise SearchError(f"probes at {low.level} and {high.level} do not bracket a threshold")
+    index = instant((low, high), saturation)
+    below, above = float(low.trace[index]), float(high.trace[index])
+    if not below > 0 > above:
+        return (low.level + high.level) / 2, 0.0
+    slope = (below - above) / (high.level - low.level)
+    return low.level + below / slope, slope
+
+
+def secant_threshold(measure, guess, span, *, narrow, max_probes, saturation, reach):
+    """A comparator's threshold from a few probes, by interpolating its regeneration margin.
+
+    measure(level) returns a Probe. The search probes guess - span and guess + span and moves outward
+    (doubling the step) until two probes lie on either side. While that bracket is wider than narrow,
+    it probes 0.4 narrow either side of the interpolated crossing, keeping the nearest probe on each
+    side: a line between probes far apart misses the crossing, because the first stage's transfer
+    bends and the latch saturates early, while one between probes narrow apart does not. Raises SearchError past max_probes probes,
+    beyond reach of the guess, on a trace that is not finite or changes length, and when a probe's
+    side contradicts the order of levels.
     """
-    if not (math.isfinite(lo) and math.isfinite(hi) and lo < hi):
-        raise SearchError(f"the bracket [{lo}, {hi}] is not an interval")
-    if not (resolution > 0 and widen > 0):
-        raise SearchError(f"resolution {resolution} and widen {widen} must be positive")
-    # each bracket: [low, high, low_known, high_known]; low gives flag 1, high gives flag 0
-    brackets = [[lo, hi, False, False], [lo, hi, False, False]]
-    evaluations = 0
+    if not (span > 0 and narrow > 0 and saturation > 0 and reach >= span):
+        raise SearchError("span, narrow and saturation must be positive and reach at least span")
+    probes = []
 
-    def open_end(bracket):
-        if bracket[1] - bracket[0] < resolution:
-            if not bracket[2]:
-                return bracket[0]
-            if not bracket[3]:
-                return bracket[1]
-        return None
+    def probe(level):
+        if len(probes) >= max_probes:
+            raise SearchError(f"{max_probes} probes and no bracket narrower than {narrow}")
+        if abs(level - guess) > reach * (1 + 1e-9) or any(other.level == level for other in probes):
+            raise SearchError(f"no threshold within {reach} of {guess}")
+        trace = np.asarray(measure(level).trace, dtype=float)
+        if trace.ndim != 1 or len(trace) < 2 or not np.all(np.isfinite(trace)):
+            raise SearchError(f"the margin at {level} is not a finite trace")
+        if probes and len(trace) != len(probes[0].trace):
+            raise SearchError("probes of one search must share one time grid")
+        found = Probe(float(level), trace)
+        for other in probes:
+            if (other.level < found.level and other.side == -1 and found.side == 1) or \
+                    (other.level > found.level and other.side == 1 and found.side == -1):
+                raise SearchError(f"a flag at {max(other.level, found.level)} above a level that gave none")
+        probes.append(found)
+        return found
 
-    while True:
-        ends = [end for end in map(open_end, brackets) if end is not None]
-        widest = max(brackets, key=lambda b: b[1] - b[0])
-        if ends:
-            level = ends[0]
-        elif widest[1] - widest[0] >= resolution:
-            level = (widest[0] + widest[1]) / 2
-        else:
-            break
-        if evaluations >= max_evals:
-            raise SearchError(f"{max_evals} evaluations left brackets of {[b[1] - b[0] for b in brackets]}")
-        flags = _flags(decide(level), level)
-        evaluations += 1
-        for bracket, flag in zip(brackets, flags):
-            low, high, low_known, high_known = bracket
-            if low < level < high:
-                if flag:
-                    bracket[0], bracket[2] = level, True
+    low, high = probe(guess - span), probe(guess + span)
+    step = span
+    while low.side != 1:
+        step *= 2
+        high, low = low, probe(max(low.level - step, guess - reach))
+    while high.side != -1:
+        step *= 2
+        low, high = high, probe(min(high.level + step, guess + reach))
+    while high.level - low.level > narrow:
+        estimate = interpolate(low, high, saturation)[0]
+        for level in (estimate - 0.4 * narrow, estimate + 0.4 * narrow):
+            if low.level < level < high.level:
+                found = probe(level)
+                if found.side == 1:
+                    low = max(low, found, key=lambda one: one.level)
                 else:
-                    bracket[1], bracket[3] = level, True
-            elif level == low and not low_known:
-                if flag:
-                    bracket[2] = True
-                else:  # the threshold lies below the predicted low end
-                    bracket[:] = [low - widen, low, False, True]
-            elif level == high and not high_known:
-                if not flag:
-                    bracket[3] = True
-                else:  # the threshold lies above the predicted high end
-                    bracket[:] = [high, high + widen, True, False]
-            elif flag == 1 and level >= high and high_known:
-                raise SearchError(f"flag 1 at {level}, at or above {high}, which gave 0")
-            elif flag == 0 and level <= low and low_known:
-                raise SearchError(f"flag 0 at {level}, at or below {low}, which gave 1")
-    (a_low, a_high, *_), (b_low, b_high, *_) = brackets
-    return (a_low + a_high) / 2, (b_low + b_high) / 2, evaluations
+                    high = min(high, found, key=lambda one: one.level)
+    estimate, slope = interpolate(low, high, saturation)
+    return Crossing(estimate, low, high, slope, probes)

@@ -1,118 +1,108 @@
-"""Thresholds of the whole detector, found on the rail through the divider, from short transients.
-
-Every level here is comparator-referred (volts): the rail is set to level / 0.55. A decision is
-FLAG read after one clock edge; a threshold is the level where the decision changes from 1
-(flag: below) to 0 (above).
-
-Approach. Each evaluation runs a short transient of two decisions: a pre-decision at a code one
-step below the code under test, then the test decision. One code below, the threshold lies about
-one step (1.6-2.5 mV) lower, so near the threshold under test the pre-decision is a 0: the
-threshold is approached from above, as by a falling rail. For memory, a four-decision transient
-adds a pre-decision one code above (a 1) before a second test decision: the threshold approached
-from below. Changing the code one step before the test decision moves that decision's threshold
-by about 0.02 mV per code (the trim units' switching charge, 2 ns before the decision, read in
-the first landing's runs); a step of one code keeps this under half the 0.05 mV resolution. At
-code -15 (+15) there is no code below (above): the pre-decision is taken at the code itself.
-"""
-
 import dataclasses
+import math
 
-from .fixture import rail_for
-from .search import SearchError, bisect_lazy
+import numpy as np
 
-RESOLUTION = 0.05e-3  # V at the comparator
-# Two plans (two or four decisions) give ngspice other time grids, which moved one decision's
-# threshold by up to 0.1 mV in the first landing's 240 samples: the four-decision runs' decisions
-# from above are held to the first threshold only beyond this many resolutions from it.
-GRID = 4
+from .fixture import MARGIN_STEP, READ_AFTER, WINDOW, rail_for
+from .search import Probe, SearchError, interpolate, secant_threshold
+
 TARGET = 0.935  # V at the comparator: 1.70 V at the rail through 0.55
+NARROW = 0.5e-3  # V at the comparator: a bracket this narrow is interpolated, not probed further
+SATURATION = 1 / 3  # of AVDD: the latch margin up to which two probes are compared
+REACH = 40e-3  # V: the farthest a threshold may lie from its guess
+FLAG_LAG = 0.6e-9  # s from the latch's decision to FLAG, with margin
+REPEAT = 0.005e-3  # V: a repeated probe's margin may move by this much input, no more
 
 
 @dataclasses.dataclass
 class Threshold:
-    """above and below (V, comparator-referred), the last decisions' pre-decisions, and the cost."""
+    """A code's threshold (V, comparator-referred) approached from above and, with both, from below."""
 
     code: int
     above: float
     below: float | None
     evaluations: int
-    unforced: int  # evaluations near the threshold whose pre-decision was not the intended one
-    both: bool = False  # measured from both approaches (below: with the four-decision plan)
+    unforced: int  # probes near the threshold whose pre-decision was not the intended one
+    crossing: object = None  # the search that found `above`, for the repeat check
 
 
 class Detector:
-    """The IP in its fixture, as decisions at a comparator-referred level and a code."""
+    """The IP in its testbench, as probes of the latch's decision at a comparator-referred level and a code.
+
+    Each probe is a short transient of two decisions: a pre-decision one code away, then the test
+    decision at the code. From above, the pre-decision is one code below (its threshold about one step
+    lower, so near the threshold under test it decides 0); from below, one code above (it decides 1).
+    At code -15 (+15) there is no code below (above) and the pre-decision is taken at the code itself.
+    The test decision's latch margin (fixture.margin) is recorded for the interpolation.
+    """
 
     def __init__(self, fixture, step="50p"):
-        self.fixture, self.step, self.transients = fixture, step, 0
+        self.fixture, self.step = fixture, step
+        self.transients = 0
 
-    def plan(self, code, both):
-        lower, upper = max(code - 1, -15), min(code + 1, 15)
-        return [lower, code, upper, code] if both else [lower, code]
+    def plan(self, code, approach):
+        if approach == "above":
+            return [max(code - 1, -15), code]
+        if approach == "below":
+            return [min(code + 1, 15), code]
+        raise ValueError(f"approach {approach!r} is neither above nor below")
 
-    def decide(self, level, code, both):
-        """(flag from above, flag from below, pre-decisions) at this level; from below only when both."""
-        codes = self.plan(code, both)
-        self.fixture.set_codes(codes)
+    def probe(self, level, code, approach):
+        """(Probe, pre-decision flag or None) at this level (V at the comparator)."""
+        self.fixture.set_codes(self.plan(code, approach))
         self.fixture.rail(rail_for(level))
-        pre_decisions = (1, 3) if both else (1,)
-        flags = self.fixture.flags(self.fixture.run(len(codes), step=self.step), len(codes), unsure=pre_decisions)
+        record = self.fixture.run(2, step=self.step, tail=WINDOW + 0.05e-9)
         self.transients += 1
+        trace = self.fixture.margin(record, 2)
+        pre = self.fixture.flags(record, 1, unsure=(1,), after=READ_AFTER)[0]
+        decided = np.nonzero(np.abs(trace) >= self.fixture.avdd / 2)[0]
+        if len(decided) and decided[0] * MARGIN_STEP <= WINDOW - FLAG_LAG:
+            flag = self.fixture.flags(record, 2, unsure=(1,), after=WINDOW)[1]
+            if flag != (trace[-1] > 0):
+                raise SearchError(f"at {level * 1e3:.3f} mV FLAG reads {flag} against the latch's decision")
+        return Probe(level, trace), pre
+
+    def search(self, code, approach, guess, span, max_probes):
+        pres = {}
+
+        def measure(level):
+            found, pres[level] = self.probe(level, code, approach)
+            return found
+
+        crossing = secant_threshold(measure, guess, span, narrow=NARROW, max_probes=max_probes,
+                                    saturation=SATURATION * self.fixture.avdd,
+                                    reach=REACH)
+        wanted = 0 if approach == "above" else 1
+        forced = -15 < code if approach == "above" else code < 15
+        near = [pre for level, pre in pres.items() if abs(level - crossing.level) <= 0.3e-3]
+        unforced = sum(pre != wanted for pre in near) if forced else 0
+        return crossing, unforced
+
+    def threshold(self, code, guess, span, both=False, below_span=0.2e-3, max_probes=12):
+        """The threshold at a code, searched from guess +/- span (V); with both, the one from below too,
+        searched from the first +/- below_span."""
+        above, unforced = self.search(code, "above", guess, span, max_probes)
+        evaluations, below = len(above.probes), None
         if both:
-            return flags[1], flags[3], (flags[0], flags[2])
-        return flags[1], flags[1], (flags[0],)
+            crossing, more = self.search(code, "below", above.level, below_span, max_probes)
+            below, evaluations, unforced = crossing.level, evaluations + len(crossing.probes), unforced + more
+        return Threshold(code, above.level, below, evaluations, unforced, above)
 
-    def threshold(self, code, lo, hi, both=False, widen=10e-3, max_evals=30, resolution=RESOLUTION, memory_span=1e-3):
-        """The threshold at a code, bracket [lo, hi] predicted (V); raises SearchError past max_evals.
-
-        The threshold approached from above comes from the two-decision plan. With both, the one
-        approached from below follows with the four-decision plan, in a bracket of +/- memory_span
-        (V) about the first (moved outward where it proves wrong); each of those runs also gives a
-        decision from above, which must agree with the first threshold farther than GRID
-        resolutions from it.
-        """
-        seen = []
-
-        def decide_above(level):
-            flag, _, pre = self.decide(level, code, False)
-            seen.append((level, pre, False))
-            return flag, flag
-
-        above, _, evaluations = bisect_lazy(decide_above, lo, hi, resolution, max_evals, widen)
-        below = None
-        if both:
-            def decide_below(level):
-                flag_above, flag_below, pre = self.decide(level, code, True)
-                seen.append((level, pre, True))
-                if flag_above != int(level < above) and abs(level - above) > GRID * resolution:
-                    raise SearchError(f"at {level * 1e3:.3f} mV the decision from above is {flag_above}, against the "
-                                      f"threshold {above * 1e3:.3f} mV found first")
-                return flag_below, flag_below
-
-            below, _, more = bisect_lazy(decide_below, above - memory_span, above + memory_span, resolution,
-                                         max_evals - evaluations, 2 * memory_span)
-            evaluations += more
-        # The pre-decisions that count are those near the threshold: within two resolutions of it.
-        near = [(pre, four) for level, pre, four in seen if abs(level - above) <= 2 * resolution]
-        forced_code = -15 < code < 15 if both else code > -15
-        unforced = sum(pre != ((0, 1) if four else (0,)) for pre, four in near) if forced_code else 0
-        return Threshold(code, above, below, evaluations, unforced, both)
-
-    def check_repeat(self, found, code):
-        """Evaluate just outside a found threshold's final bracket again, with the plan that found it:
-        the same decisions, or SearchError.
-
-        A run of one sample keeps its mismatch draw, so a threshold measured at the start holds at the
-        end. The threshold from above is repeated with the plan that found it (two decisions): another
-        plan changes ngspice's time grid and moves a decision by up to about 0.05 mV, which would read
-        as a moved threshold.
-        """
-        for level, wanted in ((found.above - RESOLUTION, 1), (found.above + RESOLUTION, 0)):
-            flag = self.decide(level, code, False)[0]
-            if flag != wanted:
-                raise SearchError(f"the threshold at code {code} moved: at {level * 1e3:.3f} mV the flag is {flag}, "
-                                  f"where the first search had {wanted}")
-
+    def check_repeat(self, found):
+        """Probe a found threshold's nearest level again, with the plan that found it: its margin must repeat
+        within REPEAT of input (a run of one sample keeps its mismatch draw), or SearchError."""
+        crossing = found.crossing
+        nearer_low = abs(crossing.low.level - crossing.level) <= abs(crossing.high.level - crossing.level)
+        first = crossing.low if nearer_low else crossing.high
+        again, _ = self.probe(first.level, found.code, "above")
+        if again.side != first.side:
+            raise SearchError(f"the threshold at code {found.code} moved: at {first.level * 1e3:.3f} mV the decision changed")
+        saturation = SATURATION * self.fixture.avdd
+        before = interpolate(crossing.low, crossing.high, saturation)[0]
+        pair = (again, crossing.high) if nearer_low else (crossing.low, again)
+        moved = abs(interpolate(*pair, saturation)[0] - before)
+        if moved > REPEAT:
+            raise SearchError(f"the threshold at code {found.code} moved by {moved * 1e3:.4f} mV since the first search")
 
 def predicted(code, first_step, span=51.0):
     """The trim's nominal threshold shift (V) at a code, from the removal law (I/gm) ln(C / (C - k dC)).
@@ -120,7 +110,6 @@ def predicted(code, first_step, span=51.0):
     span is C/dC, the integration node's capacitance in trim units (51 fits the typical corner's first
     step and range); first_step is the shift of code +1 (V). Used only to seed searches.
     """
-    import math
     scale = first_step / math.log(span / (span - 1))
     magnitude = scale * math.log(span / (span - abs(code)))
     return magnitude if code >= 0 else -magnitude

@@ -52,3 +52,40 @@ def test_an_undecided_flag_fails_unless_it_is_a_pre_decision():
     assert fixture.flags(record, 2, unsure=(1,)) == [None, 1]
     with pytest.raises(ValueError):
         fixture.flags(FakeRecord([0.0, 0.0, 0.9, 0.9]), 2, unsure=(1,))  # the test decision undecided: an error
+
+
+def test_the_rail_changes_after_each_decision_edge():
+    from lahtr.fixture import RAIL_EDGE, rail_pwl
+    points = rail_pwl([1.70, 1.71, 1.69])
+    assert points[0] == (0.0, 1.70)
+    start = rise_time(1) + CODE_AFTER
+    assert points[1:3] == [(start, 1.70), (start + RAIL_EDGE, 1.71)]
+    assert points[3][0] == rise_time(2) + CODE_AFTER and points[4][1] == 1.69
+    assert rise_time(1) < points[2][0] < rise_time(2) - 3e-9  # settled long before the next decision
+
+
+def test_the_margin_is_outn_minus_outp_from_the_decision_edge():
+    import numpy as np
+    from lahtr.fixture import Fixture, MARGIN_STEP, WINDOW
+    fixture = Fixture.__new__(Fixture)
+    fixture.avdd = 1.8
+    record = FakeRecord([0.0, 0.0, 1.8, 1.8])
+    ramp = np.clip((record.time - 6.6e-9) / 0.5e-9, 0, 1)
+    record.nodes["v(xdut.outn)"] = 1.8 * ramp  # OUTN wins: a flag, positive
+    record.nodes["v(xdut.outp)"] = np.zeros_like(record.time)
+    trace = fixture.margin(record, 2)
+    assert len(trace) == round(WINDOW / MARGIN_STEP) + 1
+    assert trace[0] == pytest.approx(0.0, abs=1e-9) and trace[-1] == pytest.approx(1.8)
+    record.nodes["v(xdut.outn)"], record.nodes["v(xdut.outp)"] = record.nodes["v(xdut.outp)"], record.nodes["v(xdut.outn)"]
+    assert fixture.margin(record, 2)[-1] == pytest.approx(-1.8)  # OUTP wins: negative
+    with pytest.raises(ValueError):
+        fixture.margin(record, 3)  # no third edge
+
+
+def test_a_netlist_that_defines_the_core_is_recognised(tmp_path):
+    from lahtr.fixture import defines
+    drawn = tmp_path / "cells.spice"
+    drawn.write_text("* extracted\n.SUBCKT core INP INN\n.ends\n.subckt divider A B\n.ends\n")
+    assert defines(drawn, "core") and defines(drawn, "divider") and not defines(drawn, "latch")
+    with pytest.raises(OSError):
+        defines(tmp_path / "missing.spice", "core")

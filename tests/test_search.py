@@ -1,52 +1,8 @@
-"""Threshold and trim searches against model comparators with known answers."""
-
 import pytest
 
-from lahtr.search import SearchError, bisect_lazy, bisect_two, trim_search
+import numpy as np
 
-
-def comparator(above, below, calls=None):
-    """Flags (from above, from below): 1 while the level is below that threshold (V)."""
-    def decide(level):
-        if calls is not None:
-            calls.append(level)
-        return int(level < above), int(level < below)
-    return decide
-
-
-@pytest.mark.parametrize("above, below", [(0.93530, 0.93470), (0.93470, 0.93530), (0.9351, 0.9351)])
-def test_two_thresholds_found_to_the_resolution(above, below):
-    calls = []
-    found_above, found_below, evaluations = bisect_two(comparator(above, below, calls), 0.90, 0.97, 5e-5, 40)
-    assert found_above == pytest.approx(above, abs=2.5e-5)
-    assert found_below == pytest.approx(below, abs=2.5e-5)
-    assert (found_above > found_below) == (above > below)  # memory's sign kept, not swapped
-    assert evaluations == len(calls) <= 2 + 2 * 11  # 0.07 V halved 11 times is under 50 uV, each threshold
-
-
-def test_a_bracket_that_misses_the_thresholds_fails():
-    with pytest.raises(SearchError):
-        bisect_two(comparator(0.935, 0.935), 0.94, 0.97, 5e-5, 40)  # both ends above: (0, 0) at lo
-    with pytest.raises(SearchError):
-        bisect_two(comparator(0.935, 0.935), 0.90, 0.93, 5e-5, 40)  # both ends below: (1, 1) at hi
-    with pytest.raises(SearchError):
-        bisect_two(comparator(0.935, 0.95), 0.90, 0.94, 5e-5, 40)  # one threshold outside
-
-
-def test_the_count_limit_fails():
-    with pytest.raises(SearchError):
-        bisect_two(comparator(0.935, 0.935), 0.90, 0.97, 5e-5, 12)
-
-
-def test_a_contradiction_fails():
-    # lo, hi, then (0, 1) at 0.935; at 0.9175 the flag from below says 0, under 0.935 where it said 1
-    flips = iter([(1, 1), (0, 0), (0, 1), (1, 0)])
-    with pytest.raises(SearchError):
-        bisect_two(lambda level: next(flips), 0.90, 0.97, 5e-5, 40)
-    with pytest.raises(SearchError):
-        bisect_two(lambda level: (1, 0.5) if 0.91 < level < 0.96 else (int(level < 0.93),) * 2, 0.90, 0.97, 5e-5, 40)
-    with pytest.raises(SearchError):
-        bisect_two(lambda level: None, 0.90, 0.97, 5e-5, 40)
+from lahtr.search import Probe, SearchError, interpolate, secant_threshold, trim_search
 
 
 def trim(offset, step, target=0.0, bend=0.0, calls=None):
@@ -123,29 +79,70 @@ def test_limits_and_a_wrong_sign_fail():
         trim_search(lambda code: float("nan"), 0.0, 7.3, 1.8, max_thresholds=25)
 
 
-@pytest.mark.parametrize("above, below", [(0.93530, 0.93470), (0.93470, 0.93530)])
-def test_lazy_bisection_finds_both_thresholds_without_evaluating_good_ends(above, below):
-    calls = []
-    found_above, found_below, evaluations = bisect_lazy(comparator(above, below, calls), 0.92, 0.95, 5e-5, 40, 0.01)
-    assert found_above == pytest.approx(above, abs=2.5e-5)
-    assert found_below == pytest.approx(below, abs=2.5e-5)
-    assert (found_above > found_below) == (above > below)
-    assert 0.92 not in calls and 0.95 not in calls  # a good prediction costs no end evaluation
-    assert evaluations == len(calls) <= 2 * 10
+GRID = np.arange(0, 1.4e-9, 2e-12)
 
 
-@pytest.mark.parametrize("threshold", [0.9105, 0.9612])
-def test_lazy_bisection_moves_a_wrong_bracket_outward(threshold):
-    calls = []
-    found_above, found_below, _ = bisect_lazy(comparator(threshold, threshold, calls), 0.92, 0.95, 5e-5, 60, 0.02)
-    assert found_above == pytest.approx(threshold, abs=2.5e-5)
-    assert found_below == pytest.approx(threshold, abs=2.5e-5)
+def latch(threshold, bend=0.0, early=0.0, sign=1.0):
+    """A model comparator's regeneration margin at a level: the distance below the threshold, bent by
+    bend per volt and offset early on by early (which the regeneration outgrows), grown and clipped."""
+    def measure(level):
+        distance = threshold - level
+        drive = distance + bend * distance * abs(distance) + early * np.exp(-GRID / 250e-12)
+        return Probe(level, sign * 1.8 * np.tanh(1e-4 * np.exp(GRID / 100e-12) * drive / 1e-3))
+    return measure
 
 
-def test_lazy_bisection_count_limit_and_bad_input_fail():
+def search(measure, guess=0.935, span=6e-3, **changes):
+    settings = dict(narrow=0.5e-3, max_probes=12, saturation=0.6, reach=40e-3)
+    settings.update(changes)
+    return secant_threshold(measure, guess, span, **settings)
+
+
+@pytest.mark.parametrize("threshold", [0.93712, 0.93288, 0.9561, 0.9102])
+def test_the_threshold_within_a_hundredth_of_a_millivolt_either_side_and_beyond_the_span(threshold):
+    found = search(latch(threshold, bend=8.0, early=0.1e-3))
+    assert found.level == pytest.approx(threshold, abs=0.01e-3)
+    assert found.low.level < threshold < found.high.level
+    assert found.high.level - found.low.level <= 0.5e-3
+    assert len(found.probes) <= 8
+    assert found.slope > 0
+
+
+def test_a_straight_line_between_far_probes_misses_and_narrow_probes_do_not():
+    measure = latch(0.9352, bend=8.0, early=0.5e-3)
+    far = interpolate(measure(0.929), measure(0.941), 0.6)[0]
+    near = interpolate(measure(0.9350), measure(0.9354), 0.6)[0]
+    assert abs(far - 0.9352) > 0.03e-3
+    assert near == pytest.approx(0.9352, abs=0.015e-3)
+
+
+def test_interpolation_is_exact_on_lines_and_needs_a_bracket():
+    low = Probe(0.934, np.linspace(0.01, 0.1, 50))  # margin 0.1 V at 1 mV below
+    high = Probe(0.937, np.linspace(-0.02, -0.2, 50))  # -0.2 V at 2 mV above
+    level, slope = interpolate(low, high, 0.6)
+    assert level == pytest.approx(0.935) and slope == pytest.approx(100.0)
     with pytest.raises(SearchError):
-        bisect_lazy(comparator(0.935, 0.935), 0.90, 0.97, 5e-5, 8, 0.01)
+        interpolate(high, low, 0.6)  # swapped: the flag is below, not above
+
+
+def test_a_comparator_of_the_wrong_sign_count_limits_and_garbled_traces_fail():
     with pytest.raises(SearchError):
-        bisect_lazy(lambda level: (2, 0), 0.90, 0.97, 5e-5, 40, 0.01)
+        search(latch(0.9352, sign=-1.0))  # flags above the threshold: never bracketed within reach
     with pytest.raises(SearchError):
-        bisect_lazy(comparator(0.935, 0.935), 0.97, 0.90, 5e-5, 40, 0.01)
+        search(latch(0.9352), max_probes=3)
+    with pytest.raises(SearchError):
+        search(latch(0.99))  # 55 mV away, beyond reach
+    assert search(latch(0.974)).level == pytest.approx(0.974, abs=0.01e-3)  # 39 mV away, within it
+    with pytest.raises(SearchError):
+        search(lambda level: Probe(level, np.full(10, np.nan)))
+    lengths = iter([10, 11])
+    with pytest.raises(SearchError):
+        search(lambda level: Probe(level, np.full(next(lengths), 1.0 if level < 0.935 else -1.0)))
+
+
+def test_a_flag_above_a_level_that_gave_none_fails():
+    def contradicting(level):  # none at 0.93496 V, then a flag at 0.93504 V
+        flag = level < 0.9345 or 0.93502 < level < 0.9352
+        return Probe(level, np.full(10, 1.0 if flag else -1.0))
+    with pytest.raises(SearchError):
+        search(contradicting, span=6e-3, narrow=0.1e-3)

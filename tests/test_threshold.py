@@ -1,18 +1,22 @@
-"""Threshold search on the detector, against a model detector with a known trim law and memory."""
-
 import math
 
+import numpy as np
 import pytest
 
+from lahtr.fixture import MARGIN_STEP, WINDOW
 from lahtr.search import SearchError
 from lahtr.threshold import Detector, predicted
 
+GRID = np.arange(0.0, WINDOW + MARGIN_STEP / 2, MARGIN_STEP)
+
 
 class ModelFixture:
-    """Decides like a comparator: flag 1 below thr(code) (+ memory after a decision of 1). Levels in V, comparator-referred."""
+    """Decides like the detector: a flag below thr(code), plus memory after a flag; comparator-referred volts."""
 
-    def __init__(self, thr0=0.9352, step=1.7e-3, memory=0.0, drift=0.0):
-        self.thr0, self.step, self.memory, self.drift = thr0, step, memory, drift
+    avdd = 1.8
+
+    def __init__(self, thr0=0.9352, step=1.7e-3, memory=0.0):
+        self.thr0, self.step, self.memory = thr0, step, memory
         self.codes, self.level, self.runs = [0], 0.0, 0
 
     def set_codes(self, codes):
@@ -21,49 +25,59 @@ class ModelFixture:
     def rail(self, volts):
         self.level = volts * 0.55
 
-    def run(self, decisions, step="50p"):
+    def run(self, decisions, step="50p", tail=0.0):
         self.runs += 1
-        return decisions
-
-    def flags(self, record, decisions, unsure=()):
-        found, previous = [], 0
+        margins, previous = [], 0
         for code in self.codes[:decisions]:
-            threshold = self.thr0 + self.step * code + self.drift * self.runs + (self.memory if previous else 0.0)
-            previous = int(self.level < threshold)
-            found.append(previous)
-        return found
+            distance = self.thr0 + self.step * code + (self.memory if previous else 0.0) - self.level
+            margins.append(1.8 * np.tanh(1e-4 * np.exp(GRID / 100e-12) * distance / 1e-3))
+            previous = int(distance > 0)
+        return margins
+
+    def margin(self, record, decision):
+        return record[decision - 1]
+
+    def flags(self, record, decisions, unsure=(), after=0.0):
+        return [int(trace[-1] > 0) for trace in record[:decisions]]
 
 
 @pytest.mark.parametrize("memory", [0.3e-3, -0.3e-3])
 def test_both_approaches_and_the_memory_sign(memory):
     detector = Detector(ModelFixture(memory=memory))
-    found = detector.threshold(0, 0.915, 0.955, both=True, widen=0.02)
-    assert found.above == pytest.approx(0.9352, abs=0.03e-3)
-    assert found.below == pytest.approx(0.9352 + memory, abs=0.03e-3)
+    found = detector.threshold(0, 0.935, 6e-3, both=True)
+    assert found.above == pytest.approx(0.9352, abs=0.01e-3)
+    assert found.below == pytest.approx(0.9352 + memory, abs=0.01e-3)
     assert found.unforced == 0
-    assert detector.transients == found.evaluations <= 24
+    assert detector.transients == found.evaluations <= 10
 
 
 @pytest.mark.parametrize("code", [5, -5, 15, -15])
 def test_a_threshold_at_a_code_follows_the_sign_convention(code):
     detector = Detector(ModelFixture())
-    found = detector.threshold(code, 0.9352 + code * 1.7e-3 - 1e-3, 0.9352 + code * 1.7e-3 + 1e-3)
-    assert found.above == pytest.approx(0.9352 + code * 1.7e-3, abs=0.03e-3)
+    found = detector.threshold(code, 0.9352 + code * 1.7e-3 - 0.3e-3, 1e-3)
+    assert found.above == pytest.approx(0.9352 + code * 1.7e-3, abs=0.01e-3)
 
 
 def test_a_threshold_that_moves_fails_the_repeat_check():
     model = ModelFixture()
     detector = Detector(model)
-    found = detector.threshold(0, 0.915, 0.955)
-    detector.check_repeat(found, 0)  # the same circuit: passes
-    model.thr0 += 0.2e-3
+    found = detector.threshold(0, 0.935, 6e-3)
+    detector.check_repeat(found)  # the same circuit: passes
+    model.thr0 += 0.02e-3
     with pytest.raises(SearchError):
-        detector.check_repeat(found, 0)
+        detector.check_repeat(found)
 
 
 def test_the_count_limit_fails():
     with pytest.raises(SearchError):
-        Detector(ModelFixture()).threshold(0, 0.915, 0.955, max_evals=5)
+        Detector(ModelFixture()).threshold(0, 0.935, 6e-3, max_probes=3)
+
+
+def test_a_flag_that_disagrees_with_the_latch_fails():
+    model = ModelFixture()
+    model.flags = lambda record, decisions, unsure=(), after=0.0: [1 - int(trace[-1] > 0) for trace in record[:decisions]]
+    with pytest.raises(SearchError):
+        Detector(model).threshold(0, 0.935, 6e-3)
 
 
 def test_the_removal_law_seed():
