@@ -176,3 +176,82 @@ Runs named `signoff sim ... BENCH --corner C` were made from the project's root.
 - Open (pending trim_search_cost). The next attempts: fewer transients a sample (the memory
   approach from below measured on 12 samples a corner, not 48, if the trim rows allow it), and a
   shorter transient (the first decision's 2.7 ns settling shared between plans).
+
+## 13. Input kick: a third of the input difference lost in 300 ps
+- Symptom: with the rail 5 mV above code 0's threshold, the input difference INP - INN 300 ps into
+  the integration was 0.60 of its value just before (a probe deck of the detector at tt, trim
+  register replaced by static bit lines, schematic).
+- Cause: as the integration nodes part, the pair's gate-drain capacitance pulls the input on the
+  side that falls first down more than the other, and the inputs sit behind 24.75 kohm.
+- Fix: a neutralisation device on each input, a gate on INP whose source and drain are on DIN, and
+  its mirror. Sweep of its width at 6.4 um fingers of 0.43 um length: kept 0.91 at 5.0 um, 0.98
+  at 6.0, 1.04 at 7.0, the same within 0.01 at tt, ss and ff; 6.4 um chosen. The device is an
+  overlap capacitor like the one it cancels, so the two track over process. Delay bench, tt:
+  diff_kept_300ps 1.08; clock to flag 0.96 ns at tt and 1.19 ns at ss, against 1.22 ns at ss
+  before (`signoff sim signoff/lahtr.toml delay --corner tt` and `ss`, schematic).
+- Costs met on the way: the devices' drain area adds about 3 fF to each integration node, which cut
+  the first trim step to 1.39 mV and the range to 21.8 mV (note 15); and their channel forms once
+  an integration node has fallen below INP - Vth, after the decision, so the input capacitance of
+  the held evaluation phase (the droop bench's tau_ns) rose from 1.21 to 1.78 ns, while the reset
+  phase's (tau_reset_ns) stayed at 0.97 ns. A MIM capacitor of 1.07 um square gave the same
+  neutralisation (kept 0.95 at 1.0 um, 1.09 at 1.2 um) and a tau_ns of 1.29 ns with the same flag
+  delay (5.31 ns at tt), but it follows the MIM's own corner (11 % high or low) rather than the
+  pair's overlap; the MOS device was kept.
+
+## 14. Decision memory at ss: the rest of the cause
+- Symptom: memory_mv -0.61 mV at ss with no mismatch (threshold from above minus from below, a
+  dev run of lahtr.threshold); with two equal inverters between the comparator outputs and the SR
+  latch, -0.39 mV.
+- Cause, by A/B runs at ss and tt (no mismatch, the landed trim register): the SR latch's input
+  load followed its state (-0.61 to -0.39 mV at ss), and the rest was the same kick as note 13:
+  the latch output's swing and the diverging integration nodes reach the inputs through the
+  pair's gate-drain capacitance one decision before and decay through the input filter, more
+  slowly at ss (tau 1.46 ns), so the next sample still sees a part that depends on the previous
+  decision.
+
+  | variant | memory_mv at tt | at ss |
+  |---|---|---|
+  | landed | -0.05 | -0.61 |
+  | SR latch behind inverters | -0.05 | -0.39 |
+  | neutralised pair, SR latch as landed | +0.11 | (a test decision at its threshold did not settle) |
+  | both | +0.02 | -0.02 |
+
+- Fix: both. memory_mv is now a row of the project's own (decision_memory, 0.5 mV, every sample
+  at every corner).
+
+## 15. Trim range under 25 mV after the neutralisation
+- Symptom: trimdac at tt gave a range of 21.8 mV and a mean step of 1.49 mV, both rows missed
+  (`signoff sim signoff/lahtr.toml trimdac --corner tt`, schematic).
+- Cause: the neutralisation devices' drains (note 13) added to the integration nodes'
+  capacitance, and the step goes as one unit's capacitance over the node's.
+- Fix: trim units 0.42 x 0.21 um instead of 0.42 x 0.17: range 27.2 mV, mean step 1.88 mV, first
+  steps 1.72 mV (same command).
+
+## 16. FLAG through power-up
+- Symptom: AVDD ramped from 0 to 1.8 V in 1 us with the clock running and the rail at 1.8 V: FLAG
+  sat at 0.21-0.36 of AVDD until AVDD reached 0.8 V, then rose (a run of benches/powerup.sp, tt,
+  with the NAND latch skewed by sizes alone).
+- Cause: the cross-coupled NAND latch, with no input active, settled at its balanced point while
+  the supply rose, since its subthreshold currents at AVDD under 0.8 V are a few nA and its
+  regeneration takes longer than the ramp. Sizes alone do not move that point far enough.
+- Fix: a 9.7 fF MIM capacitor from Q to AVDD, whose displacement current on the ramp (17 nA) sets
+  the latch, and QB's pull-down widened. In the latch alone FLAG is high from AVDD = 0.7 V; in the
+  detector from 0.77 V, where the core's own outputs leave mid-supply. Below about 0.8 V the kit's
+  1.8 V gates are in weak inversion and settle in tens of ns, and the rows (powerup_defined,
+  powerup_flagged) hold from 0.8 V. The capacitor sets the latch on a ramp of this speed; a ramp
+  far slower leaves the power-up state to the sizes' skew.
+
+## 17. Thresholds from the latch's regeneration instead of bisection
+- Symptom: a threshold to 0.05 mV took 10 or more two-decision transients by bisection, and a trim
+  sample 24-41 transients (note 12).
+- Cause: each transient gave one bit, the flag, and threw away how far the latch had to go.
+- Fix: the latch's margin, v(OUTN) - v(OUTP), grows linearly with the level's distance from the
+  threshold until it saturates, so two probes either side give the threshold by interpolation.
+  Traps met: the first stage's early imbalance moves the margin's zero by up to 0.13 mV in the
+  first 700 ps and the regeneration outgrows it later, so the margins are compared at the last
+  instant before either reaches a third of AVDD; a line between probes 12 mV apart missed by
+  0.9-2.4 mV (the transfer bends and the far probe saturates early), and a parabola through three
+  probes was no better once the far probe saturated. So the search closes in with pairs of probes
+  0.4 mV apart. Against bisection to 4 uV on the flag, at tt on two samples: 0.014, 0.003, 0.002
+  and 0.006 mV apart (a dev run of lahtr.threshold beside `signoff sim signoff/lahtr.toml trim
+  --corner tt --samples 2`). A trim sample now takes 13-16 transients of 8.1 ns.
