@@ -1,10 +1,11 @@
 # Lahtr: supply-droop detector IP on SKY130. `make test` is the project's test command (CI runs it).
 PY       := .venv/bin/python
+KLAYOUT_PY := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff pending droop trimdac-all power-breakdown blocks clean
+.PHONY: test unit layout layout-plot signoff pending droop trimdac-all power-breakdown blocks clean
 
-test: unit signoff pending
+test: unit layout signoff pending
 
 # Measurement code: known answers, both orders of every worst, missing and garbled inputs.
 unit:
@@ -14,6 +15,15 @@ unit:
 # SIGNOFF OPEN means that all that failed stands in signoff/pending.
 signoff:
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+
+# The drawn comparator core (klayout.db): build/layout/core.gds, which signoff/core.toml and
+# signoff/lahtr.toml read. Always redrawn, so that a planted layout fault's copy is never stale.
+layout:
+	$(KLAYOUT_PY) layout/core.py build/layout/core.gds
+
+# docs/core_layout.png, the picture of the drawn core in the design notes.
+layout-plot: layout
+	$(KLAYOUT_PY) tools/plot_layout.py build/layout/core.gds docs/core_layout.png
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'

@@ -7,6 +7,4 @@ XFS INP INN CLK_I DIP DIN AVDD AVSS first_stage
 XTP DIP BP0 BP1 BP2 BP3 AVSS trim_array $ bank on the rail side, removed for a negative code
 XTN DIN BN0 BN1 BN2 BN3 AVSS trim_array $ bank on the reference side, removed for a positive code
 XL DIP DIN CLKB_I OUTP OUTN AVDD AVSS latch
-Cw_dip DIP AVSS 2.0f $ estimated wire load
-Cw_din DIN AVSS 2.0f $ estimated wire load
 .ends core

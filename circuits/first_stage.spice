@@ -15,5 +15,4 @@ XMN2 DIP INN DIP AVSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.43 nf=2 ad=0.928 as=1.85
 XMT CS CLK_I AVSS AVSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74 $ triode when on: keeps the pair's overdrive at ss, -20 C, 1.71 V
 XMPC1 DIP CLK_I AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 fF to within 10 mV of AVDD in the reset phase at ss
 XMPC2 DIN CLK_I AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same for DIN
-Cw_cs CS AVSS 1.0f $ estimated wire load
 .ends first_stage

@@ -24,5 +24,4 @@ XMN2 OUTN OUTP AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 * C_Di, which sets the trim step with the trim units (about 1.65 mV at tt for one unit).
 XMR1 OUTP DIP AVSS AVSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.3 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 XMR2 OUTN DIN AVSS AVSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.3 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-Cw_vl VL AVSS 1.0f $ estimated wire load
 .ends latch
