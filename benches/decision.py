@@ -36,7 +36,7 @@ def rise_time(decision):
 
 class Bench:
     def __init__(self, session, corner):
-        self.session, self.vdd, self.transients = session, corner.vdd, 0
+        self.session, self.vdd, self.transients, self.unresolved = session, corner.vdd, 0, 0
         circuits = corner.root / "circuits"
         deck = corner.folder / "decision.sp"
         deck.write_text("\n".join([
@@ -87,11 +87,15 @@ class Bench:
         return record, found
 
     def decide(self, level):
-        """The test decision at a level approached from above, and the pre-decisions before it."""
+        """The test decision at a level approached from above, and the pre-decisions before it.
+
+        A level within microvolts of the threshold can leave the latch unresolved until the clock
+        falls; OUTN has then not won, and the flag behind it keeps the decision before (above).
+        """
         _, found = self.run([*(level + step for step in APPROACH), level])
         if found[-1] is None:
-            raise DecisionError(f"at {level * 1e3:.3f} mV neither output had won {READ_AFTER * 1e9:.1f} ns after the edge")
-        return found[-1], found[1:-1]
+            self.unresolved += 1
+        return found[-1] or 0, found[:-1]
 
 
 def main():
@@ -132,6 +136,7 @@ def main():
     figures.emit("above_ns", delays["above"] * 1e9)
     figures.emit("threshold_mv", (threshold - corner.vref) * 1e3)
     figures.emit("rail_threshold_v", threshold / RATIO)
+    figures.emit("unresolved", bench.unresolved)
     figures.emit("transients", bench.transients)
 
 

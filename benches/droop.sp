@@ -6,7 +6,6 @@
 * Bench: rail through 2 ohm; reference from {vref} through 50 ohm; clock through a kit buffer; TRIM
 * pins at code 0 through 1 kohm; FLAG into a kit flip-flop. The clock driver and the flip-flop run
 * from their own supply (VBENCH) at the analog supply's level.
-.include ../circuits/core.spice
 .include ../circuits/lahtr.spice
 .param trip=1.70 tdrop=20n tstep=50n chigh=1 clow=0
 VAVDD avdd 0 {vdd}

@@ -19,7 +19,9 @@
 *   the .noise listing). T runs from CLK_I's rise to the latch's decision (an output through AVDD/2).
 * KLU refuses .noise in ngspice 45 (Error: Noise simulation is not (yet) supported with
 * 'option KLU'), so the sparse solver is chosen explicitly.
-.include ../circuits/core.spice
+* A uses the first stage's schematic, included here: signoff supplies the drawn core whole and
+* flat, with no first_stage inside it.
+.include ../circuits/first_stage.spice
 .param vmid=1.45
 .options sparse
 * --- A: the first stage for .noise -------------------------------------------------------------

@@ -8,7 +8,6 @@
 * rises at 2.5 + 4k ns. 12.5 periods are run (13 rising edges); benches/power_post.py averages the
 * AVDD power and the rail's power (divider current times v(vsense)) over the whole cycles after
 * the first three, from the wrdata file written below.
-.include ../circuits/core.spice
 .include ../circuits/lahtr.spice
 VAVDD avdd 0 dc {vdd}
 VBENCH vbench 0 dc {vdd}

@@ -20,6 +20,7 @@ registers take it at the falling edge before decision i. FLAG is read 3.5 ns aft
 edge of its decision, just before the next one.
 """
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -89,9 +90,10 @@ class Fixture:
     """Writes the bench deck around lahtr into folder, loads it into the session and runs evaluations.
 
     header and netlist are the files signoff gives a command ($SIGNOFF_HEADER, $SIGNOFF_NETLIST);
-    root is the project's root (for circuits/core.spice and circuits/lahtr.spice). avdd is the analog
-    supply; ripple is None or (amplitude_volts, frequency_hz, phase_degrees). probes are extra nodes to
-    save, as ngspice names them (v(xdut.inp) and so on).
+    root is the project's root (for circuits/lahtr.spice, and circuits/core.spice when the netlist
+    does not define core). avdd is the analog supply; ripple is None or (amplitude_volts,
+    frequency_hz, phase_degrees). probes are extra nodes to save, as ngspice names them (v(xdut.inp)
+    and so on).
     """
 
     SAVED = ["v(clk)", "v(flag)", "v(vsense)"]
@@ -122,7 +124,7 @@ class Fixture:
             "* lahtr bench fixture (written by lahtr/fixture.py)",
             f'.include "{header}"',
             f'.include "{netlist}"',
-            f'.include "{root / "circuits" / "core.spice"}"',
+            *([] if re.search(r"(?im)^\s*\.subckt\s+core\s", netlist.read_text()) else [f'.include "{root / "circuits" / "core.spice"}"']),
             f'.include "{root / "circuits" / "lahtr.spice"}"',
             supply,
             f"VRAIL rail_src 0 dc {rail:.9g}",

@@ -53,13 +53,19 @@ def cut(layer, x, y, size):
 
 # CONTACTS AND VIAS
 
-def diffusion_contacts(x, low, high):
-    """licon, li and mcon on one source or drain between low and high; returns met1's extent."""
+def diffusion_contacts(x, low, high, pads=None):
+    """licon, li and mcon on one source or drain between low and high; returns met1's extent.
+    With pads (a list of y), met1 is only a pad at each, where a via will land."""
     licons = cuts(170, 170, low + 60, high - 60)
     for y in licons:
         cut("licon", x, y, 170)
     bottom, top = licons[0] - 85, licons[-1] + 85
     box("li", x - 85, bottom - 80, x + 85, top + 80)
+    if pads:
+        for y in pads:
+            cut("mcon", x, y, 170)
+            box("met1", x - 145, y - 160, x + 145, y + 160)
+        return min(pads) - 160, max(pads) + 160
     mcons = cuts(170, 190, bottom, top)
     for y in mcons:
         cut("mcon", x, y, 170)
@@ -106,11 +112,12 @@ def pillar(x, y1, y2):
 class Row:
     """One diffusion strip of gates side by side, centred on x = 0 unless left is given.
 
-    gates: (length, width) of each gate, left to right; the diffusion steps at a region's centre
-    where two neighbouring gates differ in width.
+    gates: (length, width) of each gate, left to right; where two neighbouring gates differ in
+    width, the diffusion steps 0.25 um beyond the wider one. pads: {region: [y, ...]} for regions
+    whose met1 is only a via pad at each y (integration nodes, to keep their capacitance down).
     """
 
-    def __init__(self, y, gates, region=REGION, pmos=False, left=None):
+    def __init__(self, y, gates, region=REGION, pmos=False, left=None, pads=None):
         self.y, self.gates, self.region = y, gates, region
         length = region * (len(gates) + 1) + sum(gate[0] for gate in gates)
         x = -length // 2 if left is None else left
@@ -140,13 +147,10 @@ class Row:
         self.met1 = []
         for n, x in enumerate(self.regions):
             widths = [gates[k][1] for k in (n - 1, n) if 0 <= k < len(gates)]
-            self.met1.append(diffusion_contacts(x, y - min(widths) // 2, y + min(widths) // 2))
+            self.met1.append(diffusion_contacts(x, y - min(widths) // 2, y + min(widths) // 2, (pads or {}).get(n)))
         grow("psdm" if pmos else "nsdm", self.left, self.bottom, self.right, self.top, 125)
         if pmos:
             grow("nwell", self.left, self.bottom, self.right, self.top, 180)
-
-    def width(self, n):
-        return self.gates[n][1]
 
     def gate_pad(self, n, above, offset=300, half_width=None):
         """A poly contact beyond the diffusion's edge; returns its centre."""
@@ -189,113 +193,115 @@ def tap_square(x, y):
     grow("psdm", x - 205, y - 205, x + 205, y + 205, 125)
 
 
-# FLOORPLAN (y of each row's centre line)
-Y_TAIL = 2200
-Y_ROW1 = 6800
-Y_ROW2 = Y_ROW1 + 4100
+# FLOORPLAN: x = 0 is the axis; rows from the bottom: substrate tap, pair row 1, tail, pair row 2,
+# substrate tap, latch NMOS, latch PMOS, precharge, n-well tap. y below is each row's centre line.
+Y_ROW1 = 4345  # the far input bus as far from the bottom tap as the other is from the middle one
 PAIR = [(430, 3200), (430, 3500), (430, 3500), (430, 3200)]  # XMN, XM, XM, XMN fingers
 DUMMY_X = 3070  # outer region of each dummy island, where the AVSS pillar runs
-INPUT_X = 3700  # INP (left) and INN (right) met3 pillars
-SPINE_X = 4250  # DIP (left) and DIN (right) met1 spines
-BANK_X = 4900  # inner end of each trim bank's diffusion
+INPUT_X = DUMMY_X  # INP (left) and INN (right) met3 pillars, over the AVSS ones
+SPINE_X = 3520  # DIP (left) and DIN (right) met1 spines
+CLOCK_X = 7100  # CLK_I met3 pillars, outside the banks, clear of every input and DIP or DIN wire
+OUTPUT_X = 700  # OUTP (left) and OUTN (right) met3 pillars
+BANK_X = 6580  # outer edge of each trim bank's diffusion
 
-# BOTTOM SUBSTRATE TAP AND TAIL (XMT: 4 x 2 um, l 0.15, CS at the centre and both ends)
-rail_low, rail_high = tap_rail(-9400, 9400, 0, well=False)
-tail = Row(Y_TAIL, [(150, 2000)] * 4)
-box("poly", tail.gate_x[0] - 75, tail.bottom - 550, tail.gate_x[-1] + 75, tail.bottom - 130)  # CLK_I bar
-clock_low = tail.bottom - 385
-poly_contact(0, clock_low)
-via1(0, clock_low)
-via2(0, clock_low)
-for n in (1, 3):
-    tail.strap(n, rail_low, rail_high)
-track(tail.regions[0] - 145, tail.regions[4] + 145, Y_TAIL)
-for n in (0, 2, 4):
-    via1(tail.regions[n], Y_TAIL)
+rail_low, rail_high = tap_rail(-DUMMY_X - 205, DUMMY_X + 205, 0, well=False)
 
 # INPUT PAIR AND NEUTRALISATION, CROSS-COUPLED IN TWO ROWS WITH DUMMY ISLANDS
 # row 1, left to right: DIP | XMN2 (INN) | DIP | XM1 (INP) | CS | XM2 (INN) | DIN | XMN1 (INP) | DIN
 # row 2 is its mirror image: DIN | XMN1 | DIN | XM2 | CS | XM1 | DIP | XMN2 | DIP
-rows = [Row(Y_ROW1, PAIR, WIDE_REGION), Row(Y_ROW2, PAIR, WIDE_REGION)]
+row1 = Row(Y_ROW1, PAIR, WIDE_REGION, pads={0: [Y_ROW1], 1: [Y_ROW1], 3: [Y_ROW1], 4: [Y_ROW1]})
+
+# TAIL between the rows (XMT, 4 x 2 um, l 0.15): CS | AVSS | CS | AVSS | CS, CLK_I bar below
+Y_TAIL = row1.top + 900 + 1000
+tail = Row(Y_TAIL, [(150, 2000)] * 4)
+clock_low = tail.bottom - 385
+box("poly", tail.gate_x[0] - 75, tail.bottom - 550, tail.gate_x[-1] + 75, tail.bottom - 130)
+for side in (-1, 1):
+    poly_contact(side * 490, clock_low)
+    via1(side * 490, clock_low)
+track(-CLOCK_X, CLOCK_X, clock_low)
+track(tail.regions[0] - 160, tail.regions[4] + 160, Y_TAIL - 400)
+for n in (0, 2, 4):
+    via1(tail.regions[n], Y_TAIL - 400)
+track(-DUMMY_X, DUMMY_X, Y_TAIL + 400)
+for x in (-DUMMY_X, tail.regions[1], tail.regions[3], DUMMY_X):
+    via1(x, Y_TAIL + 400)
+
+Y_ROW2 = tail.top + 500 + 1750
+row2 = Row(Y_ROW2, PAIR, WIDE_REGION, pads={0: [Y_ROW2 + 250], 1: [Y_ROW2 + 250], 3: [Y_ROW2 - 250], 4: [Y_ROW2 - 250]})
+rows = [row1, row2]
+wire(0, row1.met1[2][0], row2.met1[2][1])  # CS through the tail's centre
 dummies = []
 for y in (Y_ROW1, Y_ROW2):
     for side in (-1, 1):
         left = -DUMMY_X - 170 if side < 0 else DUMMY_X + 170 - 2 * REGION - 430
         dummies.append(Row(y, [(430, 3200)], left=left))
-wire(0, tail.met1[2][0], rows[1].met1[2][1])  # CS
-for side in (-1, 1):
-    wire(side * DUMMY_X, rail_low, Y_ROW2 + 3400)  # AVSS pillar through the dummies
 
 # gate stubs to the input buses: row 1 below, row 2 above; each input has one near and one far bus
-near_low, far_low = rows[0].bottom - 985, rows[0].bottom - 1585
-near_high, far_high = rows[1].top + 985, rows[1].top + 1585
+near_low, far_low = row1.bottom - 985, row1.bottom - 1585
+near_high, far_high = row2.top + 985, row2.top + 1585
 bus_y = {("INN", 0): near_low, ("INP", 0): far_low, ("INP", 1): near_high, ("INN", 1): far_high}
 row_gates = [["INN", "INP", "INN", "INP"], ["INP", "INN", "INP", "INN"]]
 for index, (row, names) in enumerate(zip(rows, row_gates)):
-    above = index == 1
     for n, name in enumerate(names):
-        x, y = row.gate_pad(n, above)
+        x, y = row.gate_pad(n, above=index == 1)
         target = bus_y[name, index]
         wire(x, min(y - 175, target), max(y + 175, target))
         via1(x, target)
 for name, side in (("INP", -1), ("INN", 1)):
-    xs = [row.gate_x[n] for index, row in enumerate(rows) for n in range(4) if row_gates[index][n] == name]
-    for index in (0, 1):
+    for index in (0, 1):  # every bus from its pillar to the outer gate across the axis, some ends idle
         y = bus_y[name, index]
-        track(min(xs + [side * INPUT_X]) - 160, max(xs + [side * INPUT_X]) + 160, y)
+        track(side * INPUT_X, -side * (row1.gate_x[3] + 160), y)
         via2(side * INPUT_X, y)
-    pillar(side * INPUT_X, bus_y[name, 0] - 165, bus_y[name, 1] + 165)
-    label("met3", name, side * INPUT_X, (bus_y[name, 0] + bus_y[name, 1]) // 2)
+    pillar(side * INPUT_X, far_low - 165, far_high + 165)  # both pillars alike, one end of each idle
+    label("met3", name, side * INPUT_X, Y_TAIL)
 
-# dummy islands: gate, both regions and the AVSS pillar joined on met1
+# dummy islands: gate and both regions on the AVSS pillar
 for dummy in dummies:
-    above = dummy.y == Y_ROW2
-    x, y = dummy.gate_pad(0, above)
+    x, y = dummy.gate_pad(0, above=dummy.y == Y_ROW2)
     inner = 1 if dummy.regions[0] < 0 else 0
-    outer = 1 - inner
-    xs = [dummy.regions[0], dummy.regions[1]]
-    box("met1", min(xs) - 115, y - 160, max(xs) + 115, y + 160)
+    box("met1", min(dummy.regions) - 115, y - 160, max(dummy.regions) + 115, y + 160)
     dummy.strap(inner, y, y)
 
-# drains: row 1 on one split track at its centre, row 2 on two long tracks, all to the spines
+# drains: row 1 on one split track at its centre, row 2 on two long tracks that cross the axis,
+# between AVSS shields, so that each sees the other and a shield beside it and the row below
 for side in (-1, 1):
     near = [1, 0] if side < 0 else [3, 4]
     far = [3, 4] if side < 0 else [1, 0]
-    xs = [rows[0].regions[n] for n in near]
-    track(side * SPINE_X, xs[0], Y_ROW1)
-    for x in xs:
-        via1(x, Y_ROW1)
-    y = Y_ROW2 - 400 if side < 0 else Y_ROW2 + 400
-    xs = [rows[1].regions[n] for n in far]
-    track(side * SPINE_X, xs[1], y)
-    for x in xs:
-        via1(x, y)
+    track(side * SPINE_X, row1.regions[near[0]], Y_ROW1)
+    for n in near:
+        via1(row1.regions[n], Y_ROW1)
+    y = Y_ROW2 + side * 250
+    track(side * SPINE_X, row2.regions[far[1]], y)
+    for n in far:
+        via1(row2.regions[n], y)
     via1(side * SPINE_X, Y_ROW1)
     via1(side * SPINE_X, y)
+    track(-DUMMY_X, DUMMY_X, Y_ROW2 + side * 750)
+    for x in (-DUMMY_X, DUMMY_X):
+        via1(x, Y_ROW2 + side * 750)
 
 # MID SUBSTRATE TAP AND LATCH NMOS
 # AVSS | XMR1 (DIP) | OUTP | XMN1 (OUTN) | AVSS | XMN2 (OUTP) | OUTN | XMR2 (DIN) | AVSS
 Y_MID = far_high + 600
 mid_low, mid_high = tap_rail(-DUMMY_X - 205, DUMMY_X + 205, Y_MID, well=False)
 for side in (-1, 1):
-    wire(side * DUMMY_X, Y_ROW2, mid_high)
+    wire(side * DUMMY_X, rail_low, mid_high)  # AVSS pillar through the dummies
 Y_LATCH = Y_MID + 410 + 270 + 1100
 latch = Row(Y_LATCH, [(300, 2200), (150, 1000), (150, 1000), (300, 2200)])
 for n in (0, 2, 4):
     latch.strap(n, mid_low, mid_high)
-
 pads = {n: latch.gate_pad(n, True) for n in range(4)}
 pad_y = pads[0][1]
-track_a, track_b = pad_y + 600, pad_y + 1200
-OUTPUT_X = 1800
 for side, n in ((-1, 0), (1, 3)):  # release gates to DIP and DIN
     x, y = pads[n]
     via1(x, y)
     track(side * SPINE_X, x, y)
     via1(side * SPINE_X, y)
-    
-# LATCH PMOS, PRECHARGE AND N-WELL TAP
+
+# LATCH PMOS
 # OUTP | XMP1 (OUTN) | VL | XMTL (CLKB_I) | AVDD | XMTL | VL | XMP2 (OUTP) | OUTN
+track_a, track_b = pad_y + 600, pad_y + 1200
 Y_PMOS = track_b + 600 + 300 + 1000
 pmos = Row(Y_PMOS, [(350, 2000), (150, 2000), (150, 2000), (350, 2000)], pmos=True)
 ppads = {n: pmos.gate_pad(n, False) for n in (0, 3)}
@@ -305,8 +311,9 @@ poly_contact(0, clockb_y)
 box("met1", -145, clockb_y - 160, 145, clockb_y + 160)
 label("met1", "CLKB_I", 0, clockb_y)
 
-# cross-coupled gates: OUTP on track a (XMN2 and XMP2), OUTN on track b (XMN1 and XMP1)
-for name, side, y, n_gate, p_gate in (("OUTP", -1, track_a, 2, 3), ("OUTN", 1, track_b, 1, 0)):
+# cross-coupled gates: OUTP on track a (XMN2 and XMP2), OUTN on track b (XMN1 and XMP1), the
+# near and far tracks each joining one short and one long stub
+for side, y, n_gate, p_gate in ((-1, track_a, 2, 3), (1, track_b, 1, 0)):
     xs = [pads[n_gate][0], ppads[p_gate][0]]
     wire(xs[0], pad_y - 175, y)
     wire(xs[1], y, ppads[p_gate][1] + 175)
@@ -315,35 +322,35 @@ for name, side, y, n_gate, p_gate in (("OUTP", -1, track_a, 2, 3), ("OUTN", 1, t
     track(min(xs + [side * OUTPUT_X]) - 160, max(xs + [side * OUTPUT_X]) + 160, y)
     via2(side * OUTPUT_X, y)
 
-# drains of both latch rows on split tracks to the output pillars; VL between the PMOS regions
-track(pmos.regions[1] - 160, pmos.regions[3] + 160, Y_PMOS)
+# drains of both latch rows to the output pillars; VL between the PMOS regions
+track(pmos.regions[1] - 160, pmos.regions[3] + 160, Y_PMOS + 400)
 for n in (1, 3):
-    via1(pmos.regions[n], Y_PMOS)
+    via1(pmos.regions[n], Y_PMOS + 400)
 for name, side, n_region, p_region in (("OUTP", -1, 1, 0), ("OUTN", 1, 3, 4)):
-    x = latch.regions[n_region]
-    track(side * OUTPUT_X, x, Y_LATCH)
-    via1(x, Y_LATCH)
-    via2(side * OUTPUT_X, Y_LATCH)
-    x = pmos.regions[p_region]
-    track(side * OUTPUT_X, x, Y_PMOS)
-    via1(x, Y_PMOS)
-    via2(side * OUTPUT_X, Y_PMOS)
-    pillar(side * OUTPUT_X, Y_LATCH - 165, Y_PMOS + 165)
+    for row, n, y in ((latch, n_region, Y_LATCH), (pmos, p_region, Y_PMOS - 400)):
+        x = row.regions[n]
+        track(side * OUTPUT_X, x, y)
+        via1(x, y)
+        via2(side * OUTPUT_X, y)
+    pillar(side * OUTPUT_X, Y_LATCH - 165, Y_PMOS - 400 + 165)
     label("met3", name, side * OUTPUT_X, (track_a + track_b) // 2)
 
-# precharge: DIP | XMPC1 | AVDD | XMPC2 | DIN, CLK_I bar above
+# PRECHARGE: DIP | XMPC1 | AVDD | XMPC2 | DIN, CLK_I bar above
 Y_PRECHARGE = pmos.top + 500 + 500
 precharge = Row(Y_PRECHARGE, [(150, 1000), (150, 1000)], pmos=True)
 clock_high = precharge.top + 385
 box("poly", -625, precharge.top + 130, 625, clock_high + 165)
 for side in (-1, 1):
-    x = side * 490
-    poly_contact(x, clock_high)
-    via1(x, clock_high)
-track(-650, 650, clock_high)
-via2(0, clock_high)
-pillar(0, clock_low - 165, clock_high + 165)
-label("met3", "CLK_I", 0, (Y_ROW1 + Y_ROW2) // 2)
+    poly_contact(side * 490, clock_high)
+    via1(side * 490, clock_high)
+track(-CLOCK_X, CLOCK_X, clock_high)
+# CLK_I reaches the precharge around the pair, never over the input buses: a few hundredths of a
+# femtofarad more from CLK_I to one input than to the other moves the threshold by a millivolt.
+for side in (-1, 1):
+    for y in (clock_low, clock_high):
+        via2(side * CLOCK_X, y)
+    pillar(side * CLOCK_X, clock_low - 165, clock_high + 165)
+label("met3", "CLK_I", -CLOCK_X, Y_TAIL)
 for side, n in ((-1, 0), (1, 2)):
     x = precharge.regions[n]
     track(side * SPINE_X, x, Y_PRECHARGE)
@@ -353,43 +360,54 @@ for side, n in ((-1, 0), (1, 2)):
 top_low, top_high = tap_rail(-2000, 2000, clock_high + 165 + 400, well=True)
 wire(0, pmos.met1[2][0], top_high)  # AVDD from the latch tail and the precharge
 
-# TRIM BANKS, MIRRORED: 15 units of 0.42 x 0.17 each, bits stacked from the common gate bar
-# outward: bit 3 (8 units) nearest the bar, then bit 2, bit 1 and bit 0 (1 unit).
-UNITS = [8, 4, 2, 1]
-PITCH = REGION + 170
-bank_top = Y_ROW2 - 800
+# TRIM BANKS, MIRRORED: 15 units of 0.42 x 0.17 on four poly columns from one gate bar; strips
+# outward from the bar: bit 3 (two of 4 units), bit 2 (4 units), then bit 1 (2 units) and bit 0
+# (1 unit) on one strip, split under the third column. u runs inward from the bank's outer edge.
+COLUMNS = [REGION + 85 + (REGION + 170) * n for n in range(4)]
+STRIPS = [[(3, 0, 3)], [(3, 0, 3)], [(2, 0, 3)], [(1, 0, 1), (0, 3, 3)]]  # (bit, first column, last column)
+bank_top = Y_TAIL + 2100
 for side, prefix in ((-1, "BP"), (1, "BN")):
-    inward = -side
-    inner = side * BANK_X
-    outer = inner + side * (9 * REGION + 8 * 170)
-    columns = [outer + inward * (REGION + 85 + PITCH * n) for n in range(8)]
-    y = bank_top
-    strips = []
-    for bit, count in zip((3, 2, 1, 0), UNITS):
-        y_center = y - 210
-        regions = [outer + inward * (REGION // 2 + PITCH * n) for n in range(count + 1)]
-        end = outer + inward * (REGION * (count + 1) + 170 * count)
-        box("diff", outer, y - 420, end, y)
-        grow("nsdm", outer, y - 420, end, y, 125)
-        for x in regions:
-            cut("licon", x, y_center, 170)
-            box("li", x - 85, y_center - 165, x + 85, y_center + 165)
-            cut("mcon", x, y_center, 170)
-        box("met1", outer - inward * 300, y_center - 115, regions[-1] + inward * 145, y_center + 115)
-        label("met1", f"{prefix}{bit}", outer - inward * 200, y_center)
-        strips.append((count, y - 420))
-        y -= 420 + 270
-    for n, x in enumerate(columns):
-        lowest = min(bottom for count, bottom in strips if count > n)
-        box("poly", x - 85, lowest - 130, x + 85, bank_top + 130 + 330)
-    bar_y = bank_top + 130 + 165
-    contact = inner + inward * 300
-    box("poly", columns[0], bar_y - 165, contact, bar_y + 165)
-    poly_contact(contact, bar_y)
-    box("met1", contact, bar_y - 160, side * SPINE_X, bar_y + 160)
-    box("met1", contact - 145, bar_y - 160, contact + 145, bar_y + 160)
+    def x_at(u):
+        return side * (BANK_X - u)
 
-# SPINES (met1) for DIP and DIN, from the bank's gate bar up to the precharge
+    def bar(u1, u2, y1, y2):
+        box("met1", x_at(u1), y1, x_at(u2), y2)
+
+    top = bank_top
+    for segments in STRIPS:
+        bottom, middle = top - 420, top - 210
+        for bit, first, last in segments:
+            # a split end keeps 0.265 um of diffusion beyond its gate and 0.075 um from the next column
+            start = 0 if first == 0 else COLUMNS[first] - 85 - 265
+            end = COLUMNS[last] + 85 + (REGION if last == 3 else 265)
+            box("diff", x_at(start), bottom, x_at(end), top)
+            grow("nsdm", x_at(start), bottom, x_at(end), top, 125)
+            contacts = [REGION // 2 if first == 0 else COLUMNS[first] - 85 - 140]
+            contacts += [COLUMNS[n] + 85 + REGION // 2 for n in range(first, last)]
+            contacts += [COLUMNS[last] + 85 + (REGION // 2 if last == 3 else 140)]
+            for u in contacts:
+                cut("licon", x_at(u), middle, 170)
+                box("li", x_at(u) - 85, middle - 165, x_at(u) + 85, middle + 165)
+                cut("mcon", x_at(u), middle, 170)
+            if first == 0:
+                bar(-300, contacts[-1] + 145, middle - 115, middle + 115)
+                label("met1", f"{prefix}{bit}", x_at(-200), middle)
+            else:  # leaves under its strip
+                bar(contacts[0] - 145, contacts[-1] + 145, middle - 115, middle + 115)
+                bar(contacts[-1] - 115, contacts[-1] + 115, bottom - 530, middle)
+                bar(-300, contacts[-1] + 115, bottom - 530, bottom - 300)
+                label("met1", f"{prefix}{bit}", x_at(-200), bottom - 415)
+        top = bottom - 270
+    bar(-300, -70, bank_top - 210 - 690, bank_top - 210)  # the two bit 3 strips
+    lowest = top + 270 - 420
+    for u in COLUMNS:
+        box("poly", x_at(u - 85), lowest - 130, x_at(u + 85), bank_top + 300)
+    contact = COLUMNS[3] + 85 + REGION + 75 + 165
+    box("poly", x_at(COLUMNS[0] - 85), bank_top + 130, x_at(contact), bank_top + 300)
+    poly_contact(x_at(contact), bank_top + 295)
+    box("met1", x_at(contact - 145), bank_top + 135, side * SPINE_X, bank_top + 455)
+
+# SPINES (met1) for DIP and DIN, from row 1 up to the precharge
 for side in (-1, 1):
     wire(side * SPINE_X, Y_ROW1 - 160, Y_PRECHARGE + 160, width=300)
 
