@@ -23,7 +23,7 @@ layout:
 
 # docs/core_layout.png, the picture of the drawn core in the design notes.
 layout-plot: layout
-	$(KLAYOUT_PY) tools/plot_layout.py build/layout/core.gds docs/core_layout.png
+	$(KLAYOUT_PY) tools/plot_layout.py build/layout/core.gds docs/core_layout.png 600
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'

@@ -1,7 +1,7 @@
-* core: the comparator core, the block drawn in the second step: first stage, latch and the two
-* trim banks on the integration nodes. A level above the leaf blocks (decks include it).
-* It includes none of its leaves: a deck or a bench includes the leaf blocks (signoff supplies
-* them from its configuration) and then this file.
+* core: the comparator core, drawn by layout/core.py: first stage, latch and the two trim banks on
+* the integration nodes. Its wiring comes from the extraction, so no wire load stands here.
+* It includes none of its leaves: signoff supplies the drawn core whole, and a deck that simulates
+* this schematic includes first_stage, latch and trim_array ahead of it.
 .subckt core INP INN CLK_I CLKB_I BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 OUTP OUTN AVDD AVSS
 XFS INP INN CLK_I DIP DIN AVDD AVSS first_stage
 XTP DIP BP0 BP1 BP2 BP3 AVSS trim_array $ bank on the rail side, removed for a negative code

@@ -13,7 +13,6 @@ TEXT = 5  # label datatype of li and the metals
 
 # Every length is in nm, on the 5 nm grid. The core is drawn about x = 0, DIP's side on the left.
 REGION = 340  # source or drain between two gates: licon plus 85 to each gate
-WIDE_REGION = 400  # in the pair's rows, so that gate stubs clear the CS strip at the axis
 TRACK = 300  # met2 track
 PILLAR = 400  # met3 vertical
 
@@ -118,7 +117,7 @@ class Row:
     """
 
     def __init__(self, y, gates, region=REGION, pmos=False, left=None, pads=None):
-        self.y, self.gates, self.region = y, gates, region
+        self.y, self.gates = y, gates
         length = region * (len(gates) + 1) + sum(gate[0] for gate in gates)
         x = -length // 2 if left is None else left
         self.regions, self.gate_x = [], []
@@ -152,14 +151,14 @@ class Row:
         if pmos:
             grow("nwell", self.left, self.bottom, self.right, self.top, 180)
 
-    def gate_pad(self, n, above, offset=300, half_width=None):
+    def gate_pad(self, n, above, offset=300):
         """A poly contact beyond the diffusion's edge; returns its centre."""
         gate_length, width = self.gates[n]
         x = self.gate_x[n]
         edge = self.y + width // 2 if above else self.y - width // 2
         reach = self.top + offset + 85 if above else self.bottom - offset - 85
         box("poly", x - gate_length // 2, edge, x + gate_length // 2, reach)
-        poly_contact(x, reach, half_width or gate_length // 2)
+        poly_contact(x, reach, gate_length // 2)
         return x, reach
 
     def strap(self, n, y1, y2):
@@ -184,15 +183,6 @@ def tap_rail(x1, x2, y, well):
     return y + 90, y + 320
 
 
-def tap_square(x, y):
-    """A small substrate tap under a met1 strip at x, centred at y."""
-    box("tap", x - 205, y - 205, x + 205, y + 205)
-    cut("licon", x, y, 170)
-    box("li", x - 85, y - 165, x + 85, y + 165)
-    cut("mcon", x, y, 170)
-    grow("psdm", x - 205, y - 205, x + 205, y + 205, 125)
-
-
 # FLOORPLAN: x = 0 is the axis; rows from the bottom: substrate tap, pair row 1, tail, pair row 2,
 # substrate tap, latch NMOS, latch PMOS, precharge, n-well tap. y below is each row's centre line.
 Y_ROW1 = 4345  # the far input bus as far from the bottom tap as the other is from the middle one
@@ -209,9 +199,9 @@ rail_low, rail_high = tap_rail(-DUMMY_X - 205, DUMMY_X + 205, 0, well=False)
 # INPUT PAIR AND NEUTRALISATION, CROSS-COUPLED IN TWO ROWS WITH DUMMY ISLANDS
 # row 1, left to right: DIP | XMN2 (INN) | DIP | XM1 (INP) | CS | XM2 (INN) | DIN | XMN1 (INP) | DIN
 # row 2 is its mirror image: DIN | XMN1 | DIN | XM2 | CS | XM1 | DIP | XMN2 | DIP
-row1 = Row(Y_ROW1, PAIR, WIDE_REGION, pads={0: [Y_ROW1], 1: [Y_ROW1], 3: [Y_ROW1], 4: [Y_ROW1]})
+row1 = Row(Y_ROW1, PAIR, pads={0: [Y_ROW1], 1: [Y_ROW1], 3: [Y_ROW1], 4: [Y_ROW1]})
 
-# TAIL between the rows (XMT, 4 x 2 um, l 0.15): CS | AVSS | CS | AVSS | CS, CLK_I bar below
+# TAIL BETWEEN THE ROWS (XMT, 4 x 2 um, l 0.15): CS | AVSS | CS | AVSS | CS, CLK_I bar below
 Y_TAIL = row1.top + 900 + 1000
 tail = Row(Y_TAIL, [(150, 2000)] * 4)
 clock_low = tail.bottom - 385
@@ -228,7 +218,7 @@ for x in (-DUMMY_X, tail.regions[1], tail.regions[3], DUMMY_X):
     via1(x, Y_TAIL + 400)
 
 Y_ROW2 = tail.top + 500 + 1750
-row2 = Row(Y_ROW2, PAIR, WIDE_REGION, pads={0: [Y_ROW2 + 250], 1: [Y_ROW2 + 250], 3: [Y_ROW2 - 250], 4: [Y_ROW2 - 250]})
+row2 = Row(Y_ROW2, PAIR, pads={0: [Y_ROW2 + 250], 1: [Y_ROW2 + 250], 3: [Y_ROW2 - 250], 4: [Y_ROW2 - 250]})
 rows = [row1, row2]
 wire(0, row1.met1[2][0], row2.met1[2][1])  # CS through the tail's centre
 dummies = []

@@ -52,3 +52,20 @@ def test_an_undecided_flag_fails_unless_it_is_a_pre_decision():
     assert fixture.flags(record, 2, unsure=(1,)) == [None, 1]
     with pytest.raises(ValueError):
         fixture.flags(FakeRecord([0.0, 0.0, 0.9, 0.9]), 2, unsure=(1,))  # the test decision undecided: an error
+
+
+@pytest.mark.parametrize("netlist_text, included", [
+    (".subckt divider VSENSE VOUT AVSS\n.ends divider\n", True),
+    ("* core, extracted\n.subckt core INP INN CLK_I CLKB_I BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 OUTP OUTN AVDD AVSS\n.ends core\n", False),
+    (".SUBCKT CORE INP INN\n.ENDS\n", False),
+    (".subckt core_test A B\n.ends\n", True),
+])
+def test_core_spice_is_included_only_when_the_netlist_has_no_core(tmp_path, netlist_text, included):
+    from lahtr.fixture import Fixture
+    fixture = Fixture.__new__(Fixture)  # no session: only the deck's text is under test
+    fixture.avdd, fixture.codes, fixture.probes = 1.8, [0], Fixture.SAVED
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text)
+    deck = fixture._deck(tmp_path / "header.spice", netlist, tmp_path, None, 1.7, 0.935)
+    assert (str(tmp_path / "circuits" / "core.spice") in deck) == included
+    assert str(tmp_path / "circuits" / "lahtr.spice") in deck

@@ -8,8 +8,8 @@ with a 0.935 V reference by a double-tail latched comparator. Its offset is trim
 MOS capacitors off the comparator's integration nodes (removal polarity: code 0 = every unit on),
 behind a replica of the divider's RC network on the reference input.
 
-This is the first landing: every block on transistors (schematic, with estimated wire loads),
-working at typical and measured at every corner. The core is not drawn yet, and the real-number
+Every block is on transistors, and the comparator core is drawn (layout/core.py) and simulated
+from its extraction; the other blocks are schematics with estimated wire loads. The real-number
 model, the start-up trim search and the datasheet are to come (`signoff/pending` lists all that is
 not met or not built).
 
@@ -51,8 +51,9 @@ code. A part whose threshold lies above 1.70 V needs a negative code.
 
 ## Results at typical
 
-Schematic with estimated wire loads (no block is drawn yet), tt 1.80 V 27 C, code 0 unless the
-figure is after trim. Every figure is from the sign-off run of CI, `signoff run signoff/lahtr.toml`
+Schematic with estimated wire loads, from the CI run before the core was drawn and before the
+first stage gained its neutralisation devices, tt 1.80 V 27 C, code 0 unless the figure is after
+trim. Every figure is from the sign-off run of CI, `signoff run signoff/lahtr.toml`
 (the run behind `make test`, here `.ci/run` in a clean clone with an empty HOME, which ended in
 SIGNOFF OPEN), bench named beside it; report in build/signoff/lahtr/.
 
@@ -109,15 +110,44 @@ The tests: the measurement code's unit tests, then `signoff run` on each configu
 
 CI runs `.ci/run`, which installs the pinned Python packages in `.venv` and runs `make test`.
 
+## The drawn core
+
+The comparator core (first stage, latch and both trim banks) is drawn with klayout.db by
+layout/core.py, 14.6 x 25.7 um, and `make layout` writes build/layout/core.gds (no GDS is
+committed). The input pair is a 2 x 2 common centroid with shorted dummies at the row ends, the
+neutralisation devices share its rows, and the trim banks are mirrored about the axis; docs/
+design-notes.md, note 13, has the floorplan, the extracted wiring against the removed estimates,
+and what the drawing did to the threshold and the trim step.
+
+![The drawn core](docs/core_layout.png)
+
+The picture is made from the GDS by tools/plot_layout.py (`make layout-plot`).
+
+`signoff run signoff/core.toml` judges the core alone: DRC (the kit's KLayout deck and Magic),
+LVS, extraction, the planted layout fault, and its one locked row on the extracted core:
+
+| row | tt | ss | ff | limit | bench |
+|---|---|---|---|---|---|
+| core_decision: clock to the winning output at 90 % of AVDD, 5 mV beyond the core's own threshold | 0.97 ns | 1.17 ns | 0.88 ns | 1.5 ns | decision |
+| the core's threshold minus 0.935 V (comparator-referred) | +0.25 mV | +0.37 mV | +0.18 mV | | decision |
+
+The figures are from that run, which ended in SIGNOFF PASS. The decision bench (benches/decision.py)
+drives the extracted core with clock_gen, the divider and ref_filter, the trim bit lines at code 0
+and the SR latch as load. signoff/lahtr.toml lists the drawn core in place of first_stage, latch
+and trim_array, so every lahtr row is now judged on the extracted core; the whole run has not been
+repeated since (the rows measured so far are in `signoff/pending`).
+
 ## Tools it needs
 
 - `signoff`, the sign-off command of this machine: `signoff run signoff/lahtr.toml` judges every
   row of the locked limits (`signoff/lahtr.limits.toml`, a copy of the lock). Only a last line of
   SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
-  This landing ends in SIGNOFF OPEN.
+  The last CI run, made before the core was drawn, ended in SIGNOFF OPEN.
 - ngspice 45 with its shared library libngspice (the command benches run many short transients in
   one session), the SKY130 kit under `$PDK_ROOT` (sky130A: its combined device models and the
   sky130_fd_sc_hd cells), Python 3.11 with `requirements.txt`, GNU make and patch.
+- KLayout's Python module, in the machine's `$PYTHON_EXE` (/opt/eda/bin/python3 when unset), which
+  draws the core and its picture.
 
 ## Cost of the trim search (DR-9)
 
@@ -135,10 +165,10 @@ the same design on a faster machine took 34.7 minutes (design notes, note 12).
 
 ## Layout of the repository
 
-- `circuits/` the blocks; `benches/` the sign-off benches (decks, posts and command benches) and
+- `circuits/` the blocks; `layout/` the drawn core; `benches/` the sign-off benches (decks, posts and command benches) and
   `benches/blocks/` each leaf block's own check deck (`make blocks`);
 - `lahtr/` the measurement package (waveforms, searches, the bench fixture, the ngspice session);
   `tests/` its tests, with `tests/cases/` (inputs written here) and `tests/faults/` (planted
   faults: patches applied to a copy by signoff);
 - `signoff/` the configuration, the locked limits and the pending list; `docs/` the design notes
-  and the review table; `tools/` the power breakdown and the droop plot.
+  and the review table; `tools/` the power breakdown, the droop plot and the layout picture.

@@ -1,7 +1,8 @@
 # Lahtr design notes
 
-Each design failure met, as symptom, cause and fix. Figures are from the schematic (no block is
-drawn yet) with estimated wire loads, unless a note says otherwise; each names the run that gave it.
+Each design failure met, as symptom, cause and fix. Figures are from the schematic with estimated
+wire loads, unless a note says otherwise (note 13 is on the drawn and extracted core); each names
+the run that gave it.
 Runs named `signoff sim ... BENCH --corner C` were made from the project's root.
 
 ## 1. Input pair in a model bin with non-physical parameters
@@ -176,3 +177,84 @@ Runs named `signoff sim ... BENCH --corner C` were made from the project's root.
 - Open (pending trim_search_cost). The next attempts: fewer transients a sample (the memory
   approach from below measured on 12 samples a corner, not 48, if the trim rows allow it), and a
   shorter transient (the first decision's 2.7 ns settling shared between plans).
+
+## 13. The drawn core: offset from its own wiring, and the integration nodes' capacitance
+
+The core is drawn by layout/core.py (`make layout`, build/layout/core.gds; picture below, made by
+tools/plot_layout.py through `make layout-plot`). It is 14.6 x 25.7 um. From the bottom: a
+substrate tap, input pair row 1, the tail, pair row 2, a substrate tap, the latch NMOS row, the
+latch PMOS row, the precharge row and the n-well tap; the trim banks stand at the sides of the
+pair, mirrored about the axis.
+
+- The pair and the neutralisation devices share two rows: row 1 is DIP, XMN2, DIP, XM1, CS, XM2,
+  DIN, XMN1, DIN and row 2 is its mirror image, so XM1 and XM2 form a 2 x 2 common centroid and
+  each neutralisation device shares a drain with the pair finger beside it. A shorted dummy
+  island (gate, source and drain on AVSS) closes each end of both rows.
+- Row 1's gates are contacted below it and row 2's above it. Each input has one bus near its row
+  and one far from it (INN near row 1, INP near row 2), every bus runs from its input's met3
+  pillar to the outermost gate across the axis, and both pillars have the same length.
+- DIP and DIN reach met1 spines at the sides: row 1 on one track split at the axis, row 2 on two
+  tracks that cross the axis between AVSS shields, so that each sees the other, one shield and
+  the same row below. The integration nodes' regions carry met1 only under their vias.
+- CLK_I reaches the tail and the precharge through met3 pillars outside the trim banks.
+
+![The drawn core](core_layout.png)
+
+- Symptom: the first drawing moved the core's threshold from +0.18 mV (schematic) to +1.23 mV at
+  tt (decision bench, `signoff sim signoff/core.toml decision --corner tt`, with and without
+  `--schematic`).
+- Cause: the inputs' couplings to CS and CLK_I were unequal. CS ran up the axis beside the
+  longer gate stub of INP only (0.57 fF to INP, 0.37 fF to INN), and CLK_I ran up the axis past
+  both input buses. Set equal by hand in a copy of the extracted netlist, the INP-CS coupling
+  alone brought the threshold to +0.49 mV; in a later drawing, a CLK_I difference of 0.014 fF
+  (0.734 against 0.720 fF) alone was worth 0.39 mV. The clock edge lands on the inputs just as
+  the integration starts, so the threshold moves by about 30 mV per femtofarad of unequal CLK_I
+  coupling. Without the shields beside row 2's tracks the threshold was +0.49 mV.
+- Fix: the tail moved between the rows, the CLK_I pillars moved outside the banks, and the
+  shields went in beside row 2's tracks. The threshold is now +0.25 mV at tt, +0.37 mV at ss and
+  +0.18 mV at ff on the extracted core (`signoff run signoff/core.toml`), against +0.18, +0.14 and
+  +0.18 mV on the schematic. CLK_I still reaches INN with 0.331 fF and INP with 0.319 fF.
+
+The wiring capacitance of each net, summed over the extraction's capacitors (build/extracted/
+core.spice from `signoff extract signoff/core.toml core`), against the estimated loads that the
+schematic carried until the core was drawn:
+
+| net | extracted wiring | of which to AVSS | estimate removed |
+|---|---|---|---|
+| DIP | 8.24 fF | 5.14 fF | 2.0 fF (Cw_dip) |
+| DIN | 8.25 fF | 5.13 fF | 2.0 fF (Cw_din) |
+| INP | 5.54 fF | 2.57 fF | none in the core (lahtr's decks and the divider's assumption of 18 fF hold it) |
+| INN | 5.51 fF | 2.44 fF | as INP |
+| CS | 4.16 fF | 2.36 fF | 1.0 fF (Cw_cs) |
+| VL | 1.51 fF | 0.01 fF | 1.0 fF (Cw_vl) |
+| OUTP, OUTN | 2.96, 2.94 fF | 0.89, 0.88 fF | none |
+| CLK_I | 8.03 fF | 4.94 fF | (3 fF in the noise deck's estimate) |
+
+Beside AVSS, DIP's largest couplings are to CLK_I (0.47 fF), DIN (0.45 fF), INP (0.44 fF), CS
+(0.40 fF) and INN (0.35 fF). The spines (about 19 um of met1 each, from row 1 to the precharge),
+the poly of the trim banks and the tracks to the spines make most of the rest.
+
+- Symptom: on the extracted core the trim step is 1.16 mV and the trim range 17.1 mV at tt
+  (`signoff sim signoff/lahtr.toml trimdac --corner tt`), against limits of 1.5-2.5 mV and 25 mV.
+  The clock to out delay of the core is 0.97, 1.17 and 0.88 ns at tt, ss and ff (limit 1.5 ns),
+  against 0.78, 0.91 and 0.73 ns on the schematic.
+- Cause, in three parts, each measured at tt with benches/trimdac.py run by hand on copies of that
+  run's cells file:
+  - The schematic already misses the range: with no wire loads it gives a step of 1.60 mV and a
+    range of 23.3 mV (the same command with `--schematic`). The figures of 1.85 and 26.8 mV in
+    the README's results come from the CI run before the neutralisation devices, whose
+    capacitance on DIP and DIN now lowers the step.
+  - The extraction counts part of each integration node's junction twice. Magic gives the first
+    device whose source and drain share a node (the neutralisation device XMN2 on DIP, XMN1 on
+    DIN) the node's whole diffusion, 4.50 um2 and 29.5 um, on its merged terminal, while the
+    other devices keep their own shares: 7.7 um2 of junction on DIP in the simulated netlist
+    against 4.8 um2 drawn. With that terminal set to its own region by hand the step is 1.28 mV
+    and the range 18.9 mV.
+  - The wiring: with the double count corrected and every wiring capacitor of the core removed,
+    the step is 1.59 mV and the range 23.4 mV, as on the schematic. So the 8.2 fF on each
+    integration node cost about a fifth of the step. The pair's drain regions were narrowed from
+    0.40 to 0.34 um on the way (5.27 to 4.50 um2 of diffusion on DIP).
+- Open (pending trim_step and trim_range). Shorter spines (the latch and the precharge nearer to
+  the pair) and a denser trim bank would take perhaps 1-2 fF off each integration node; the
+  range needs a change of the circuit as well, in the trim units or the capacitance they switch
+  against.
