@@ -1,11 +1,12 @@
 # Lahtr: supply-droop detector IP on SKY130. `make test` is the project's test command (CI runs it).
 PY       := .venv/bin/python
 VENV     := .venv/installed
+KLAYOUT_PY := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff pending droop trimdac-all power-breakdown blocks clean
+.PHONY: test unit layout layout-plot signoff pending droop trimdac-all power-breakdown blocks clean
 
-test: unit signoff pending
+test: unit layout signoff pending
 
 # The project's own Python environment, pinned; every target that runs Python makes it first.
 $(VENV): requirements.txt
@@ -22,16 +23,25 @@ unit: $(VENV)
 signoff: $(VENV)
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
+# The drawn comparator core (klayout.db): build/layout/core.gds, which signoff/core.toml and
+# signoff/lahtr.toml read. Always redrawn, so that a planted layout fault's copy is never stale.
+layout:
+	$(KLAYOUT_PY) layout/core.py build/layout/core.gds
+
+# docs/core_layout.png, the picture of the drawn core in the design notes.
+layout-plot: layout
+	$(KLAYOUT_PY) tools/plot_layout.py build/layout/core.gds docs/core_layout.png 600
+
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
 # The main job: the droop detected at typical on transistors; prints the flag delay, writes build/droop_tt.png.
-droop: $(VENV)
+droop: $(VENV) layout
 	signoff sim signoff/lahtr.toml droop --corner tt
 	$(PY) tools/plot_droop.py build/signoff/lahtr.sim.droop/spec/droop/tt build/droop_tt.png
 
 # Longer records, outside CI (results recorded in README.md, Results at typical).
-trimdac-all: $(VENV)
+trimdac-all: $(VENV) layout
 	LAHTR_TRIMDAC_ALL=1 signoff sim signoff/lahtr.toml trimdac --corner tt
 
 power-breakdown: $(VENV)

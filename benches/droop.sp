@@ -1,5 +1,4 @@
 * Lahtr droop bench
-.include ../circuits/core.spice
 .include ../circuits/lahtr.spice
 * rail from 30 mV above the trip point, 60 mV down in 2 ns
 .param trip=1.70 tdrop=20n tstep=50n chigh=1 clow=0

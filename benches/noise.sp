@@ -1,5 +1,6 @@
 * Lahtr noise bench, an estimate from .noise
-.include ../circuits/core.spice
+* A uses the first stage alone: signoff supplies the drawn core whole and flat
+.include ../circuits/first_stage.spice
 .param vmid=1.45
 * KLU refuses .noise in ngspice 45, so the sparse solver is chosen
 .options sparse

@@ -1,5 +1,4 @@
 * Lahtr power bench
-.include ../circuits/core.spice
 .include ../circuits/lahtr.spice
 VAVDD avdd 0 dc {vdd}
 VRAIL rail_src 0 dc {vcore}

@@ -1,5 +1,4 @@
 * Lahtr power-up bench
-.include ../circuits/core.spice
 .include ../circuits/lahtr.spice
 * AVDD from 0 to its level in 1 us, the clock running at AVDD's own swing, the rail healthy
 VAVDD avdd 0 pwl(0 0 1u {vdd})

@@ -89,3 +89,18 @@ def test_a_netlist_that_defines_the_core_is_recognised(tmp_path):
     assert defines(drawn, "core") and defines(drawn, "divider") and not defines(drawn, "latch")
     with pytest.raises(OSError):
         defines(tmp_path / "missing.spice", "core")
+@pytest.mark.parametrize("netlist_text, included", [
+    (".subckt divider VSENSE VOUT AVSS\n.ends divider\n", True),
+    ("* core, extracted\n.subckt core INP INN CLK_I CLKB_I BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 OUTP OUTN AVDD AVSS\n.ends core\n", False),
+    (".SUBCKT CORE INP INN\n.ENDS\n", False),
+    (".subckt core_test A B\n.ends\n", True),
+])
+def test_core_spice_is_included_only_when_the_netlist_has_no_core(tmp_path, netlist_text, included):
+    from lahtr.fixture import Fixture
+    fixture = Fixture.__new__(Fixture)  # no session: only the deck's text is under test
+    fixture.avdd, fixture.codes, fixture.probes = 1.8, [0], Fixture.SAVED
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text)
+    deck = fixture._deck(tmp_path / "header.spice", netlist, tmp_path, None, 1.7, 0.935)
+    assert (str(tmp_path / "circuits" / "core.spice") in deck) == included
+    assert str(tmp_path / "circuits" / "lahtr.spice") in deck
