@@ -6,10 +6,9 @@ XM2 DIN INN CS AVSS sky130_fd_pr__nfet_01v8 w=7 l=0.43 nf=2 ad=1.015 as=2.03 pd=
 * neutralisation
 * Each device is a gate capacitor, source and drain both on the opposite integration node, so the
 * Di swing reaches both inputs alike and the pair's gate-drain feedback no longer eats the input
-* difference (kept 0.91 at 5.0 um, 0.98 at 6.0, 1.04 at 7.0, alike at tt, ss and ff). It stays off:
-* its channel forms only once the far node has fallen below INP - Vth, after the decision.
-XMN1 DIN INP DIN AVSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.43 nf=2 ad=0.928 as=1.856 pd=0.58 ps=7.56 $ 6.4 um: pair's drain overlap plus its other asymmetric kicks
-XMN2 DIP INN DIP AVSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.43 nf=2 ad=0.928 as=1.856 pd=0.58 ps=7.56 $ mirror of XMN1
+* difference. It stays off until the far node has fallen below INP - Vth, after the decision.
+XMN1 DIN INP DIN AVSS sky130_fd_pr__nfet_01v8 w=7 l=0.43 nf=2 ad=1.015 as=2.03 pd=0.58 ps=8.16 $ the pair's size: its drain overlap plus the drawn core's couplings
+XMN2 DIP INN DIP AVSS sky130_fd_pr__nfet_01v8 w=7 l=0.43 nf=2 ad=1.015 as=2.03 pd=0.58 ps=8.16 $ mirror of XMN1
 
 * clocked tail and precharge
 XMT CS CLK_I AVSS AVSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74 $ triode when on: keeps the pair's overdrive at ss, -20 C, 1.71 V

@@ -186,7 +186,7 @@ def tap_rail(x1, x2, y, well):
 # FLOORPLAN: x = 0 is the axis; rows from the bottom: substrate tap, pair row 1, tail, pair row 2,
 # substrate tap, latch NMOS, latch PMOS, precharge, n-well tap. y below is each row's centre line.
 Y_ROW1 = 4345  # the far input bus as far from the bottom tap as the other is from the middle one
-PAIR = [(430, 3200), (430, 3500), (430, 3500), (430, 3200)]  # XMN, XM, XM, XMN fingers
+PAIR = [(430, 3500), (430, 3500), (430, 3500), (430, 3500)]  # XMN, XM, XM, XMN fingers
 DUMMY_X = 3070  # outer region of each dummy island, where the AVSS pillar runs
 INPUT_X = DUMMY_X  # INP (left) and INN (right) met3 pillars, over the AVSS ones
 SPINE_X = 3520  # DIP (left) and DIN (right) met1 spines
@@ -225,7 +225,7 @@ dummies = []
 for y in (Y_ROW1, Y_ROW2):
     for side in (-1, 1):
         left = -DUMMY_X - 170 if side < 0 else DUMMY_X + 170 - 2 * REGION - 430
-        dummies.append(Row(y, [(430, 3200)], left=left))
+        dummies.append(Row(y, [(430, 3500)], left=left))
 
 # gate stubs to the input buses: row 1 below, row 2 above; each input has one near and one far bus
 near_low, far_low = row1.bottom - 985, row1.bottom - 1585
@@ -350,10 +350,12 @@ for side, n in ((-1, 0), (1, 2)):
 top_low, top_high = tap_rail(-2000, 2000, clock_high + 165 + 400, well=True)
 wire(0, pmos.met1[2][0], top_high)  # AVDD from the latch tail and the precharge
 
-# TRIM BANKS, MIRRORED: 15 units of 0.42 x 0.17 on four poly columns from one gate bar; strips
+# TRIM BANKS, MIRRORED: 15 units of 0.42 x UNIT on four poly columns from one gate bar; strips
 # outward from the bar: bit 3 (two of 4 units), bit 2 (4 units), then bit 1 (2 units) and bit 0
 # (1 unit) on one strip, split under the third column. u runs inward from the bank's outer edge.
-COLUMNS = [REGION + 85 + (REGION + 170) * n for n in range(4)]
+UNIT = 270  # trim unit's gate length
+HALF = UNIT // 2
+COLUMNS = [REGION + HALF + (REGION + UNIT) * n for n in range(4)]
 STRIPS = [[(3, 0, 3)], [(3, 0, 3)], [(2, 0, 3)], [(1, 0, 1), (0, 3, 3)]]  # (bit, first column, last column)
 bank_top = Y_TAIL + 2100
 for side, prefix in ((-1, "BP"), (1, "BN")):
@@ -368,13 +370,13 @@ for side, prefix in ((-1, "BP"), (1, "BN")):
         bottom, middle = top - 420, top - 210
         for bit, first, last in segments:
             # a split end keeps 0.265 um of diffusion beyond its gate and 0.075 um from the next column
-            start = 0 if first == 0 else COLUMNS[first] - 85 - 265
-            end = COLUMNS[last] + 85 + (REGION if last == 3 else 265)
+            start = 0 if first == 0 else COLUMNS[first] - HALF - 265
+            end = COLUMNS[last] + HALF + (REGION if last == 3 else 265)
             box("diff", x_at(start), bottom, x_at(end), top)
             grow("nsdm", x_at(start), bottom, x_at(end), top, 125)
-            contacts = [REGION // 2 if first == 0 else COLUMNS[first] - 85 - 140]
-            contacts += [COLUMNS[n] + 85 + REGION // 2 for n in range(first, last)]
-            contacts += [COLUMNS[last] + 85 + (REGION // 2 if last == 3 else 140)]
+            contacts = [REGION // 2 if first == 0 else COLUMNS[first] - HALF - 140]
+            contacts += [COLUMNS[n] + HALF + REGION // 2 for n in range(first, last)]
+            contacts += [COLUMNS[last] + HALF + (REGION // 2 if last == 3 else 140)]
             for u in contacts:
                 cut("licon", x_at(u), middle, 170)
                 box("li", x_at(u) - 85, middle - 165, x_at(u) + 85, middle + 165)
@@ -391,9 +393,9 @@ for side, prefix in ((-1, "BP"), (1, "BN")):
     bar(-300, -70, bank_top - 210 - 690, bank_top - 210)  # the two bit 3 strips
     lowest = top + 270 - 420
     for u in COLUMNS:
-        box("poly", x_at(u - 85), lowest - 130, x_at(u + 85), bank_top + 300)
-    contact = COLUMNS[3] + 85 + REGION + 75 + 165
-    box("poly", x_at(COLUMNS[0] - 85), bank_top + 130, x_at(contact), bank_top + 300)
+        box("poly", x_at(u - HALF), lowest - 130, x_at(u + HALF), bank_top + 300)
+    contact = COLUMNS[3] + HALF + REGION + 75 + 165
+    box("poly", x_at(COLUMNS[0] - HALF), bank_top + 130, x_at(contact), bank_top + 300)
     poly_contact(x_at(contact), bank_top + 295)
     box("met1", x_at(contact - 145), bank_top + 135, side * SPINE_X, bank_top + 455)
 
