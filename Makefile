@@ -28,9 +28,9 @@ signoff: $(VENV)
 layout:
 	$(KLAYOUT_PY) layout/core.py build/layout/core.gds
 
-# docs/core_layout.png, the picture of the drawn core in the design notes.
+# doc/core_layout.png, the picture of the drawn core in the design notes.
 layout-plot: layout
-	$(KLAYOUT_PY) tools/plot_layout.py build/layout/core.gds docs/core_layout.png 600
+	$(KLAYOUT_PY) tools/plot_layout.py build/layout/core.gds doc/core_layout.png 600
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
