@@ -1,61 +1,110 @@
-* trim_decode: registers the sign-magnitude trim word and decodes it for the two trim banks.
-* TRIM[4:0] = T4 T3 T2 T1 T0: T4 is the sign (1 = negative), T3..T0 the magnitude.
-* The word is taken on CLK's falling edge (five kit flip-flops clocked by an inverted CLK), so
-* the trim capacitors switch only in the 2 ns reset phase, never during an integration. The
-* flip-flops' clock is gated: a kit clock gate passes CLK's fall only when the word on the pins
-* differs from the one held (five XORs and an OR), so a static code costs no flip-flop clock power
-* (five clocked flip-flops drew 29 uW of the 183 uW at tt). A code that differs at power-up is
-* taken at the first falling edge.
-* Decode (the units are switched OFF by a 1):
-*   BN[i] = T[i] AND NOT T4   bank on the reference-side integration node, positive codes
-*   BP[i] = T[i] AND T4       bank on the rail-side integration node, negative codes
-* Codes 0 and -0 give all outputs 0: every unit of both banks on.
-* Outputs: bit i drives the sources/drains of 2^i unit MOS capacitors, about 2^i x 1.2 fF +
-* 2 fF of wire (3.2 to 11.6 fF): the kit's 1x AND gates drive that within the reset phase.
-* Kit cells (sky130_fd_sc_hd) carry the kit's own junction data.
-.subckt trim_decode CLK T4 T3 T2 T1 T0 BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 AVDD AVSS
-* clock inverter: one inv_1 input on the CLK pin (it is shared with the clock phases); it
-* drives the clock gate.
-XCKN CLK AVSS AVSS AVDD AVDD CKN sky130_fd_sc_hd__inv_1 $ CKN rises on CLK's fall
-* clock gate: ENA = 1 while any pin differs from its flip-flop; the gate's latch is transparent
-* while CKN is low (CLK high) and holds ENA from CLK's fall, so GCLK rises at CLK's fall only
-* when the word changed, and never glitches.
-XD4 T4 Q4 AVSS AVSS AVDD AVDD X4 sky130_fd_sc_hd__xor2_1
-XD3 T3 Q3 AVSS AVSS AVDD AVDD X3 sky130_fd_sc_hd__xor2_1
-XD2 T2 Q2 AVSS AVSS AVDD AVDD X2 sky130_fd_sc_hd__xor2_1
-XD1 T1 Q1 AVSS AVSS AVDD AVDD X1 sky130_fd_sc_hd__xor2_1
-XD0 T0 Q0 AVSS AVSS AVDD AVDD X0 sky130_fd_sc_hd__xor2_1
-XE1 X4 X3 X2 X1 AVSS AVSS AVDD AVDD X41 sky130_fd_sc_hd__or4_1
-XE0 X41 X0 AVSS AVSS AVDD AVDD ENA sky130_fd_sc_hd__or2_1
-XCG CKN ENA AVSS AVSS AVDD AVDD GCLK sky130_fd_sc_hd__dlclkp_1 $ GCLK = CKN while ENA was 1 at CLK's fall
-* trim word register
-XR4 GCLK T4 AVSS AVSS AVDD AVDD Q4 sky130_fd_sc_hd__dfxtp_1 $ sign
-XR3 GCLK T3 AVSS AVSS AVDD AVDD Q3 sky130_fd_sc_hd__dfxtp_1
-XR2 GCLK T2 AVSS AVSS AVDD AVDD Q2 sky130_fd_sc_hd__dfxtp_1
-XR1 GCLK T1 AVSS AVSS AVDD AVDD Q1 sky130_fd_sc_hd__dfxtp_1
-XR0 GCLK T0 AVSS AVSS AVDD AVDD Q0 sky130_fd_sc_hd__dfxtp_1
-* decode: and2b_1 (A_N = sign) for the positive bank, and2_1 for the negative bank
-XBN3 Q4 Q3 AVSS AVSS AVDD AVDD BN3 sky130_fd_sc_hd__and2b_1
-XBN2 Q4 Q2 AVSS AVSS AVDD AVDD BN2 sky130_fd_sc_hd__and2b_1
-XBN1 Q4 Q1 AVSS AVSS AVDD AVDD BN1 sky130_fd_sc_hd__and2b_1
-XBN0 Q4 Q0 AVSS AVSS AVDD AVDD BN0 sky130_fd_sc_hd__and2b_1
-XBP3 Q4 Q3 AVSS AVSS AVDD AVDD BP3 sky130_fd_sc_hd__and2_1
-XBP2 Q4 Q2 AVSS AVSS AVDD AVDD BP2 sky130_fd_sc_hd__and2_1
-XBP1 Q4 Q1 AVSS AVSS AVDD AVDD BP1 sky130_fd_sc_hd__and2_1
-XBP0 Q4 Q0 AVSS AVSS AVDD AVDD BP0 sky130_fd_sc_hd__and2_1
-* wire loads: the clock line to five flops, the sign line to eight gates, the bit lines to two
-Cw_ckn CKN AVSS 1.0f $ estimated wire load
-Cw_gclk GCLK AVSS 2.0f $ estimated wire load
-Cw_ena ENA AVSS 1.0f $ estimated wire load
-Cw_x41 X41 AVSS 0.5f $ estimated wire load
-Cw_x4 X4 AVSS 0.5f $ estimated wire load
-Cw_x3 X3 AVSS 0.5f $ estimated wire load
-Cw_x2 X2 AVSS 0.5f $ estimated wire load
-Cw_x1 X1 AVSS 0.5f $ estimated wire load
-Cw_x0 X0 AVSS 0.5f $ estimated wire load
-Cw_q4 Q4 AVSS 2.0f $ estimated wire load
-Cw_q3 Q3 AVSS 1.0f $ estimated wire load
-Cw_q2 Q2 AVSS 1.0f $ estimated wire load
-Cw_q1 Q1 AVSS 1.0f $ estimated wire load
-Cw_q0 Q0 AVSS 1.0f $ estimated wire load
+.subckt trim_decode CLK CLK_I CLKB_I T4 T3 T2 T1 T0 BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 AVDD AVSS
+* PULSE GENERATOR
+* PULSE is charged from CLK_I, not from AVDD: between CLK's fall and CLK_I's fall the PMOS passes
+* CLK_I's high level, so the pulse gets the strong CLK_I driver and its charge is drawn through
+* clock_gen. At CLK's rise CLK_I is still low, so no pulse can form there.
+XMPG PULSE CLK CLK_I AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 1.68/0.15: 1.26 still writes at every corner, 1.0 does not
+XMNG1 PULSE CLK AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: minimum, holds PULSE low while CLK is high
+XMNG2 PULSE CLKB_I TAIL AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: minimum, the only load on CLKB_I
+XMNG3 TAIL AVDD AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/1: slow tail of the pulse, for write margin
+
+* LATCHES
+* Each bit is a cross-coupled pair written only by NMOS pull-downs: the pin pulls Q low through
+* XMNW (T = 0), and the stack of XMNS and XMNC pulls QB low (T = 1). The write devices are lvt,
+* because PULSE rises to about 1.5 V only.
+XMNW4 T4 PULSE Q4 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: minimum, it loads PULSE
+XMNS4 QB4 T4 STACK4 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: the stack beats XMPB4
+XMNC4 STACK4 PULSE AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: the stack beats XMPB4
+XMNA4 Q4 QB4 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: minimum
+XMPA4 Q4 QB4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.3: weak, XMNW4 overrides it through the pin's 1 kohm
+XMNB4 QB4 Q4 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: minimum
+XMPB4 QB4 Q4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: raises QB fast enough, and the stack still wins
+
+XMNW3 T3 PULSE Q3 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNW4
+XMNS3 QB3 T3 STACK3 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMNS4
+XMNC3 STACK3 PULSE AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMNC4
+XMNA3 Q3 QB3 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNA4
+XMPA3 Q3 QB3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.3: as XMPA4
+XMNB3 QB3 Q3 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNB4
+XMPB3 QB3 Q3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMPB4
+
+XMNW2 T2 PULSE Q2 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNW4
+XMNS2 QB2 T2 STACK2 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMNS4
+XMNC2 STACK2 PULSE AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMNC4
+XMNA2 Q2 QB2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNA4
+XMPA2 Q2 QB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.3: as XMPA4
+XMNB2 QB2 Q2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNB4
+XMPB2 QB2 Q2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMPB4
+
+XMNW1 T1 PULSE Q1 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNW4
+XMNS1 QB1 T1 STACK1 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMNS4
+XMNC1 STACK1 PULSE AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMNC4
+XMNA1 Q1 QB1 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNA4
+XMPA1 Q1 QB1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.3: as XMPA4
+XMNB1 QB1 Q1 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNB4
+XMPB1 QB1 Q1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMPB4
+
+XMNW0 T0 PULSE Q0 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNW4
+XMNS0 QB0 T0 STACK0 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMNS4
+XMNC0 STACK0 PULSE AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMNC4
+XMNA0 Q0 QB0 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNA4
+XMPA0 Q0 QB0 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.3: as XMPA4
+XMNB0 QB0 Q0 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNB4
+XMPB0 QB0 Q0 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMPB4
+
+* SIGN LINES
+XMNSN S QB4 AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.0/0.15: S drives twelve decode gates and SB
+XMPSN S QB4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.0/0.15: twice the NMOS, for equal edges
+XMNSB SB S AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.0/0.15: SB drives twelve decode gates
+XMPSB SB S AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.0/0.15: twice the NMOS, for equal edges
+
+* DECODE
+* BN = T AND NOT S, BP = T AND S; the two lines of a bit share their pull-up. Every low line is
+* held through exactly one path of one strength (one 0.70 device, or two 1.26 devices in series),
+* whatever the code. The trim units' channel current bounces the low lines during integration, so
+* a pull-down that changes with the sign (as in a NOR gate) shifts the threshold.
+XMPD3 UP3 QB3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 1.68/0.15: two in series raise 8 units and wire
+XMPN3 BN3 S UP3 AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 1.68/0.15: as XMPD3
+XMPP3 BP3 SB UP3 AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 1.68/0.15: as XMPD3
+XMNN3 BN3 S AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 0.70/0.15: BN low for a negative sign
+XMNP3 BP3 SB AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 0.70/0.15: BP low for a positive sign
+XMNNL3 BN3 SB LOW3 AVSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.26/0.15: with XMNL3, as strong as XMNN3 (equal bounce of the lines)
+XMNPL3 BP3 S LOW3 AVSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.26/0.15: as XMNNL3
+XMNL3 LOW3 QB3 AVSS AVSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.26/0.15: T = 0, shared by the two lines
+
+XMPD2 UP2 QB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.26/0.15: two in series raise 4 units and wire
+XMPN2 BN2 S UP2 AVDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.26/0.15: as XMPD2
+XMPP2 BP2 SB UP2 AVDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.26/0.15: as XMPD2
+XMNN2 BN2 S AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 0.70/0.15: as XMNN3
+XMNP2 BP2 SB AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 0.70/0.15: as XMNP3
+XMNNL2 BN2 SB LOW2 AVSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.26/0.15: as XMNNL3
+XMNPL2 BP2 S LOW2 AVSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.26/0.15: as XMNPL3
+XMNL2 LOW2 QB2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.26/0.15: as XMNL3
+
+XMPD1 UP1 QB1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.26/0.15: two in series raise 2 units, the wire and the stack below
+XMPN1 BN1 S UP1 AVDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.26/0.15: as XMPD1
+XMPP1 BP1 SB UP1 AVDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.26/0.15: as XMPD1
+XMNN1 BN1 S AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 0.70/0.15: as XMNN3
+XMNP1 BP1 SB AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 0.70/0.15: as XMNP3
+XMNNL1 BN1 SB LOW1 AVSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.26/0.15: as XMNNL3
+XMNPL1 BP1 S LOW1 AVSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.26/0.15: as XMNPL3
+XMNL1 LOW1 QB1 AVSS AVSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.26/0.15: as XMNL3
+
+XMPD0 UP0 QB0 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.0/0.15: two in series raise 1 unit, the wire and the stack below
+XMPN0 BN0 S UP0 AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.0/0.15: as XMPD0
+XMPP0 BP0 SB UP0 AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.0/0.15: as XMPD0
+XMNN0 BN0 S AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 0.70/0.15: as XMNN3
+XMNP0 BP0 SB AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 0.70/0.15: as XMNP3
+XMNNL0 BN0 SB LOW0 AVSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.26/0.15: as XMNNL3
+XMNPL0 BP0 S LOW0 AVSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.26/0.15: as XMNPL3
+XMNL0 LOW0 QB0 AVSS AVSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.26/0.15: as XMNL3
+
+* WIRE LOADS
+Cw_pulse PULSE AVSS 1.5f $ estimated wire load: the pulse line runs past all five latches
+Cw_s S AVSS 1f $ estimated wire load
+Cw_sb SB AVSS 1f $ estimated wire load
+Cw_qb3 QB3 AVSS 0.5f $ estimated wire load
+Cw_qb2 QB2 AVSS 0.5f $ estimated wire load
+Cw_qb1 QB1 AVSS 0.5f $ estimated wire load
+Cw_qb0 QB0 AVSS 0.5f $ estimated wire load
 .ends trim_decode
