@@ -5,6 +5,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include circuits/clock_gen.spice
+.include circuits/trim_decode.spice
 .param vdd=1.8
 .option temp=27
 Vdd AVDD 0 {vdd}
@@ -19,6 +20,9 @@ Cl_clki CLK_I 0 12f $ stand-in for the core's gate loads on CLK_I (tail + two pr
 Cl_clkbi CLKB_I 0 8f $ stand-in for the core's gate load on CLKB_I (latch tail)
 Cw_clki CLK_I 0 1f $ estimated wire load of the route to the core
 Cw_clkbi CLKB_I 0 1f $ estimated wire load of the route to the core
+* trim_decode's pulse loads CLK, CLK_I and CLKB_I; on its own supply, pins at 0, bit lines open
+Vtd AVDD_TD 0 {vdd}
+Xtd CLK CLK_I CLKB_I 0 0 0 0 0 BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 AVDD_TD 0 trim_decode
 .control
 set num_threads=1
 option noinit
