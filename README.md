@@ -26,7 +26,7 @@ not met or not built).
                                               ^ CLK_I, CLKB_I          ^ BP[3:0], BN[3:0]
  CLK ------------------------------------> clock_gen             trim_decode <-- TRIM[4:0]
   |                                                               (registered on CLK's fall,
-  +-------------------------------------------------------------->  clock-gated, decoded)
+  +-------------------------------------------------------------->  pulsed latches, decoded)
 ```
 
 Blocks, one file each in `circuits/`: `divider`, `ref_filter`, `first_stage`, `latch`,
@@ -41,13 +41,26 @@ its reason stand beside it.
 | VSENSE | in | 1.6-1.95 V | sensed core rail (benches: through 2 ohm with real edges) |
 | VREF | in | 0.935 V | reference; the benches drive it from 50 ohm, and the offset figures hold for a source of that order |
 | CLK | in | AVDD CMOS, 250 MHz, 50% | a decision on each rising edge |
-| TRIM4..TRIM0 | in | AVDD CMOS | sign-magnitude trim code k = -15..+15, TRIM4 = sign (1 = negative); taken at CLK's falling edge (setup 0.16 ns, hold 0.16 ns at tt, from the block's check deck) and acting from the next rising edge; code k moves the threshold by about +k x 1.65-1.9 mV at the comparator (3.0-3.5 mV at the rail): a positive code raises the trip point |
+| TRIM4..TRIM0 | in | AVDD CMOS | sign-magnitude trim code k = -15..+15, TRIM4 = sign (1 = negative); taken at CLK's falling edge (setup -84 ps, hold 175 ps at tt, schematic, from the block's check deck) and acting from the next rising edge; code k moves the threshold by about +k x 1.65-1.9 mV at the comparator (3.0-3.5 mV at the rail): a positive code raises the trip point |
 | FLAG | out | AVDD CMOS | 1 = rail below the threshold; valid 1.5 ns after CLK rises (0.96 ns at tt), held until the next decision |
 | AVDD, AVSS | supply | 1.71-1.89 V | analog supply and ground |
 
 Trim sign convention: the bank on DIN (reference side) loses units for a positive code, which makes
 DIN fall faster and raises the trip point; the bank on DIP (rail side) loses units for a negative
 code. A part whose threshold lies above 1.70 V needs a negative code.
+
+The trim register in `trim_decode` takes the word with one short pulse after each falling edge of
+CLK. The pulse runs from CLK's fall until CLK_I falls about 150 ps later, and it is charged from
+CLK_I through a PMOS gated by CLK, so it cannot form at a rising edge, where CLK_I is still low.
+Each bit is a cross-coupled pair that the pulse writes through NMOS pull-downs only: the pin pulls
+Q low for a 0, and a stack gated by the pin pulls QB low for a 1. Each magnitude bit drives its two
+lines (BN = T AND NOT sign, BP = T AND sign) from a shared pull-up, and every low line is held
+through one path of the same strength at every code, because the trim units' channel current
+bounces the low lines during integration and a code-dependent bounce would shift the threshold.
+The block has 75 transistors, and while the code is static only the pulse line toggles. It adds
+5.8 uW at tt, nearly all of it drawn through CLK_I from clock_gen's supply (the block's check deck
+at tt, schematic). The register may hold any code at power-up, and the first falling edge of CLK
+replaces it with the word on the pins.
 
 ## Results at typical
 
@@ -89,7 +102,7 @@ tail), the divider and the replica are passive, and the clock buffers and logic 
 Nothing closes a linear loop whose phase margin could be judged, and nothing has a second stable
 operating point at power-up to be started out of. So no stability and no start-up rows apply; the
 latches start from either state and the first decision (or, for the trim register, the first
-falling edge with a changed code) sets them.
+falling edge) sets them.
 
 ## Commands
 

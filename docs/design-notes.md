@@ -176,3 +176,68 @@ Runs named `signoff sim ... BENCH --corner C` were made from the project's root.
 - Open (pending trim_search_cost). The next attempts: fewer transients a sample (the memory
   approach from below measured on 12 samples a corner, not 48, if the trim rows allow it), and a
   shorter transient (the first decision's 2.7 ns settling shared between plans).
+
+## 13. Trim register of the design's own transistors (R3-5)
+The kit-cell register (264 transistors, no junction areas) was replaced by 75 of the design's own
+transistors: a pulse generator of four, five latches of seven, two sign-line inverters and eight
+per magnitude bit for the decode. The pulse is charged from CLK_I through a PMOS gated by CLK, the
+latches are cross-coupled pairs written through lvt NMOS pull-downs, and the decode holds every low
+bit line through one path of one strength. The figures below are from the block's check deck
+(`ngspice -b benches/blocks/trim_decode.sp`, tt; the other rows by hand in a copy with the
+corner's `.lib` section, temperature and supply), schematic with estimated wire loads, each bit
+line loaded by a real trim bank and 2 fF. The ss row is also the slow, cold crossing at 1.71 V.
+
+| corner | decode_errors | late_change_errors | setup_ps | hold_ps | clk_fall_to_bits_ps | power_uw |
+|---|---|---|---|---|---|---|
+| tt 1.80 V 27 C | 0 | 0 | -84 | 175 | 531 | 5.85 |
+| ss 1.71 V -20 C | 0 | 0 | -109 | 235 | 702 | 4.60 |
+| ff 1.89 V 105 C | 0 | 0 | -67 | 144 | 438 | 8.89 |
+| sf 1.71 V 105 C | 0 | 0 | -114 | 190 | 579 | 5.46 |
+| fs 1.71 V -20 C | 0 | 0 | -71 | 182 | 570 | 5.25 |
+| ff 1.71 V 105 C | 0 | 0 | -84 | 158 | 493 | 6.99 |
+
+A negative setup means that the word may still change that long after CLK's fall. power_uw is the
+block's own supply (0.21 uW at tt) plus the rise of its clock_gen's supply over a second clock_gen
+without the block (5.64 uW at tt). The block adds 1.4 fF to the CLK pin and 0.5 fF to CLKB_I, and
+takes 9.6 fC a cycle from CLK_I.
+
+On the whole detector at tt (`signoff sim signoff/lahtr.toml BENCH --corner tt`, schematic):
+trimlate 0 wrong decisions of 32 (also at ss, ff, sf and fs), trimdac mean step 1.856 mV, range
+26.85 mV and first steps +1.670 and -1.647 mV, clock to flag 0.960 ns, power 159.8 uW, droop flag
+delay 4.39 ns. The planted fault trim_register_rising_edge, rewritten for this netlist, gives 2 to
+4 wrong decisions of 32 at each of the five corners (trimlate in a patched copy). A 10.3 ns
+transient of the whole detector (a scratch deck like the delay fixture, the clock through 100 ohm,
+FLAG into 2 fF, `rusage all`) takes 0.34 s of transient analysis with this register, 0.95-1.04 s
+with the kit-cell register and 0.16 s with static bit lines (three runs each, this machine
+shared).
+
+clock_gen's own check deck, with the block on its lines: skew 12.5 ps at tt and at most 17.7 ps
+(ss), against 12.3 ps without the block. CLK_I's fall (10-90 %) slows from 64 to 103 ps at tt,
+because it also discharges the pulse. That edge starts the precharge and is not timed, but the
+decision-memory and trim rows have not been rerun on it (48-sample benches).
+
+Failures met on the way, each in an exploration deck (clock_gen, the block and two trim banks,
+codes changing 1 ns after each fall, schematic) unless named:
+- Symptom: a latch of an NMOS pass device, an inverter and a weak inverter never wrote a 1, its
+  node stopping at 0.6-0.95 V. Cause: with 1 uA of load the pass device lifts its source only to
+  0.96 V at tt and 0.75-0.77 V at ss and fs (operating point of one device), and a 0.42/1 NMOS
+  keeper still sinks 47 uA at 0.75 V, near the 56 uA of a minimum PMOS. Fix: none for that form.
+- Symptom: a transmission-gate latch with a 0.42/2 keeper wrote, but the block drew 14.3 uW at tt
+  with a static code (11.4 uW with the gates taken off the pulse lines). Cause: a pulse generator
+  of its own (NAND of CLK-derived lines and two inverters) and two pulse polarities. Fix: the pulse
+  is charged from CLK_I, and only NMOS devices are written by it, so one polarity suffices.
+- Symptom: a pulse made by a NOR of CLK and CLKB_I peaked at 1.3-1.5 V, and the writes failed at
+  four of six corners with 1.0 um PMOS. Cause: two PMOS in series in a window of about 130 ps.
+  Fix: the CLK_I-charged pulse, lvt write devices, and a slow tail through a 0.42/1 device.
+- Symptom: with SB taken straight from the sign latch, its write at ss hung near 0.8 V and 0.6 V
+  for about 1 ns. Cause: the latch node carried the four decode gates. Fix: S and SB come from two
+  inverters after the latch.
+- Symptom: trimdac at tt (`signoff sim signoff/lahtr.toml trimdac --corner tt`) gave -2.82 mV for
+  code -1 and -4.50 mV for -2, against +1.72 mV for +1, whatever the previous code. Cause: NOR
+  decode gates hold a low line through one or two devices depending on the sign, and the low lines
+  bounce during integration by the trim units' channel current (BP3 -21 mV at code 0, -42 mV at
+  code -1, in a whole-detector transient), which changes the units' effective capacitance. Fix:
+  every low line is held either by one 0.70 device (the sign's) or by two 1.26 devices in series
+  (T = 0), never both. With 0.64 the -1 step read 1.51 mV and with 0.72 1.74 mV. With 0.70 the
+  first steps (+1/-1, trimdac at each corner) are 1.670/1.647 mV at tt, 1.389/1.366 at ss,
+  1.998/2.022 at ff, 2.092/2.116 at sf and 1.295/1.272 at fs.

@@ -24,4 +24,4 @@ beside them, not from the CI run.
 | R2-1 CAL with an added divider correction can't hold 1.5 mV | a rule for the start-up search, in signoff/pending (cal_residual): search through the divider at 1.70 V, no reference switches, no added correction, residual of CAL's final code judged | not built yet (third step). The case holds for the plan: two roundings of whole codes add up to one step, and the residual row, which never uses CAL, would not show it |
 | R2-2 droop rows pass on a flag raised before any droop | droop_post fails the measurement when FLAG is 1 at any decision or any point between the first settled decision and the crossing, in any phase, and measures the delay only from a 0-to-1 edge after the crossing; the project's row droop_no_early_flag (droop.false_flags, max 0); the planted fault divider_legs_swapped (the tap at 0.45 of the rail, FLAG always 1) is caught by droop_flag_typical | fixed: false_flags 0 at every corner; the fault is caught (CI run). The case held for the plan, by reading (not simulated): a false flag in one phase of four hides behind the worst of the others |
 | R2-3 CAL's divider correction has no defined input | a rule for the start-up search, in signoff/pending (cal_trim_word) | not built yet (third step). The case holds for the plan's port table, which names no port or store for the correction |
-| R2-4 TRIM may change so late that the units switch during integration | TRIM registered on CLK's falling edge in trim_decode (setup 0.16 ns, hold 0.16 ns at tt with the clock gate, from the block's check deck benches/blocks/trim_decode.sp); the project's row trim_change_late | fixed: 0 wrong decisions of 32 at every corner (CI run); the plan's unregistered decode, in a copy: 4 wrong of 32 at tt |
+| R2-4 TRIM may change so late that the units switch during integration | TRIM registered on CLK's falling edge in trim_decode (setup -84 ps, hold 175 ps at tt with the pulsed latches, from the block's check deck benches/blocks/trim_decode.sp); the project's row trim_change_late | fixed: 0 wrong decisions of 32 at every corner (CI run); the plan's unregistered decode, in a copy: 4 wrong of 32 at tt |
