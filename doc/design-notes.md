@@ -178,7 +178,6 @@ Runs named `signoff sim ... BENCH --corner C` were made from the project's root.
   approach from below measured on 12 samples a corner, not 48, if the trim rows allow it), and a
   shorter transient (the first decision's 2.7 ns settling shared between plans).
 
-<<<<<<< HEAD:doc/design-notes.md
 ## 13. Input kick: a third of the input difference lost in 300 ps
 - Symptom: with the rail 5 mV above code 0's threshold, the input difference INP - INN 300 ps into
   the integration was 0.60 of its value just before (a probe deck of the detector at tt, trim
@@ -338,8 +337,8 @@ the poly of the trim banks and the tracks to the spines make most of the rest.
   the pair) and a denser trim bank would take perhaps 1-2 fF off each integration node; the
   range needs a change of the circuit as well, in the trim units or the capacitance they switch
   against.
-=======
-## 13. Trim register of the design's own transistors (R3-5)
+
+## 19. Trim register of the design's own transistors (R3-5)
 The kit-cell register (264 transistors, no junction areas) was replaced by 75 of the design's own
 transistors: a pulse generator of four, five latches of seven, two sign-line inverters and eight
 per magnitude bit for the decode. The pulse is charged from CLK_I through a PMOS gated by CLK, the
@@ -403,4 +402,3 @@ codes changing 1 ns after each fall, schematic) unless named:
   (T = 0), never both. With 0.64 the -1 step read 1.51 mV and with 0.72 1.74 mV. With 0.70 the
   first steps (+1/-1, trimdac at each corner) are 1.670/1.647 mV at tt, 1.389/1.366 at ss,
   1.998/2.022 at ff, 2.092/2.116 at sf and 1.295/1.272 at fs.
->>>>>>> register:docs/design-notes.md
