@@ -28,7 +28,7 @@ def main():
         def threshold_at(code):
             anchor = min(measured, key=lambda known: abs(known - code))
             shift = scale[0] * (predicted(code, FIRST_STEP) - predicted(anchor, FIRST_STEP))
-            span = 0.3e-3 + (0.05 if anchor != 0 else 0.2) * abs(shift)  # the step varies by 25% over the corners
+            span = (0.1e-3 + 0.1 * abs(shift)) if anchor != 0 else (0.3e-3 + 0.2 * abs(shift))  # steps vary by 25% over the corners
             guess = measured[anchor] + shift
             found = detector.threshold(code, guess, span)
             if anchor == 0:

@@ -3,7 +3,7 @@
 The testbench around the IP:
 - the sensed rail from a PWL source through 2 ohm (VRAIL: a level, or a schedule of levels);
 - the reference from a 0.935 V source through 50 ohm;
-- the clock from a 250 MHz pulse with 60 ps edges through 100 ohm, a driver's output resistance;
+- the clock at 250 MHz with 60 ps edges through 100 ohm, a driver's output resistance;
 - each TRIM pin from a PWL source with 100 ps edges through 1 kohm;
 - FLAG into 5 fF, the D pin of a kit flip-flop (1.7 fF in its Liberty) and its route;
 - AVDD from a source at the corner's (or the bench's) supply, optionally with a sine ripple in series.
@@ -21,7 +21,8 @@ import numpy as np
 from . import wave
 
 PERIOD = 4e-9
-FIRST_RISE = 2.5e-9
+FIRST_FALL = 0.5e-9  # the register takes the first code here
+FIRST_RISE = 2.5e-9  # a shorter first reset phase moved the next decision's threshold by 0.13 mV
 READ_AFTER = 3.5e-9
 CODE_AFTER = 0.2e-9
 RATIO = 0.55
@@ -29,7 +30,7 @@ VREF = 0.935
 TRIM_EDGE = 100e-12
 CLOCK_EDGE = 60e-12
 RAIL_EDGE = 100e-12
-WINDOW = 1.4e-9  # after a decision's clock edge: the latch's regeneration, recorded for a margin
+WINDOW = 1.3e-9  # after a decision's clock edge: the latch's regeneration, recorded for a margin
 MARGIN_STEP = 2e-12
 
 
@@ -44,6 +45,16 @@ def bits(code):
 def rise_time(decision):
     """The clock's rising edge (at the source) of decision 1, 2, ..."""
     return FIRST_RISE + PERIOD * (decision - 1)
+
+
+def clock_pwl(decisions, vdd):
+    """PWL points of the clock source: high from the operating point, falling at FIRST_FALL, then
+    rising at each decision's rise_time and falling half a period later, each edge CLOCK_EDGE long."""
+    points = [(0.0, vdd), (FIRST_FALL, vdd), (FIRST_FALL + CLOCK_EDGE, 0.0)]
+    for decision in range(1, decisions + 1):
+        rise = rise_time(decision)
+        points += [(rise, 0.0), (rise + CLOCK_EDGE, vdd), (rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + CLOCK_EDGE, 0.0)]
+    return points
 
 
 def trim_pwl(codes, bit_index, vdd):
@@ -108,6 +119,7 @@ class Fixture:
         self.session, self.folder, self.avdd = session, Path(folder), float(avdd)
         self.probes = list(dict.fromkeys(self.SAVED + list(probes)))
         self.codes = list(codes)
+        self.clocked = 1  # decisions the clock source is written for
         self.folder.mkdir(parents=True, exist_ok=True)
         deck = self.folder / "fixture.sp"
         deck.write_text(self._deck(Path(header), Path(netlist), Path(root), ripple, rail, vref))
@@ -136,7 +148,7 @@ class Fixture:
             "RRAIL rail_src vsense 2",
             f"VREFS vref_src 0 dc {vref:.9g}",
             "RREF vref_src vref 50",
-            f"VCLK clk_src 0 pulse({vdd:.6g} 0 0.5n {CLOCK_EDGE:.3g} {CLOCK_EDGE:.3g} {PERIOD / 2 - CLOCK_EDGE:.6g} {PERIOD:.3g})",
+            f"VCLK clk_src 0 pwl({pwl_text(clock_pwl(1, vdd))})",
             "RCLK clk_src clk 100",
             *trims,
             "XDUT vsense vref clk trim4 trim3 trim2 trim1 trim0 flag avdd 0 lahtr",
@@ -168,6 +180,9 @@ class Fixture:
     def run(self, decisions, step="50p", tail=READ_AFTER + 0.3e-9):
         """One transient through the given number of decisions, ending tail after the last clock edge."""
         stop = rise_time(decisions) + tail
+        if decisions != self.clocked:
+            self.session.command(f"alter @vclk[pwl] = [ {pwl_text(clock_pwl(decisions, self.avdd))} ]")
+            self.clocked = decisions
         self.session.destroy()
         self.session.tran(step, f"{stop:.6e}")
         time = self.session.vector("time")

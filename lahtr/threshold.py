@@ -7,7 +7,7 @@ from .fixture import MARGIN_STEP, READ_AFTER, WINDOW, rail_for
 from .search import Probe, SearchError, interpolate, secant_threshold
 
 TARGET = 0.935  # V at the comparator: 1.70 V at the rail through 0.55
-NARROW = 0.5e-3  # V at the comparator: a bracket this narrow is interpolated, not probed further
+NARROW = 1.0e-3  # V at the comparator: a bracket this narrow is interpolated, not probed further
 SATURATION = 1 / 3  # of AVDD: the latch margin up to which two probes are compared
 REACH = 40e-3  # V: the farthest a threshold may lie from its guess
 FLAG_LAG = 0.6e-9  # s from the latch's decision to FLAG, with margin
@@ -78,7 +78,7 @@ class Detector:
         unforced = sum(pre != wanted for pre in near) if forced else 0
         return crossing, unforced
 
-    def threshold(self, code, guess, span, both=False, below_span=0.2e-3, max_probes=12):
+    def threshold(self, code, guess, span, both=False, below_span=0.3e-3, max_probes=12):
         """The threshold at a code, searched from guess +/- span (V); with both, the one from below too,
         searched from the first +/- below_span."""
         above, unforced = self.search(code, "above", guess, span, max_probes)
