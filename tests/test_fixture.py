@@ -104,3 +104,13 @@ def test_core_spice_is_included_only_when_the_netlist_has_no_core(tmp_path, netl
     deck = fixture._deck(tmp_path / "header.spice", netlist, tmp_path, None, 1.7, 0.935)
     assert (str(tmp_path / "circuits" / "core.spice") in deck) == included
     assert str(tmp_path / "circuits" / "lahtr.spice") in deck
+
+
+def test_the_clock_falls_first_then_rises_at_each_decision():
+    from lahtr.fixture import CLOCK_EDGE, FIRST_FALL, clock_pwl
+    points = clock_pwl(2, 1.8)
+    assert points[:3] == [(0.0, 1.8), (FIRST_FALL, 1.8), (FIRST_FALL + CLOCK_EDGE, 0.0)]
+    rises = [time for (time, volts), (_, before) in zip(points[1:], points) if volts == 1.8 and before == 0.0]
+    assert rises == [rise_time(1) + CLOCK_EDGE, rise_time(2) + CLOCK_EDGE]
+    assert all(b[0] > a[0] for a, b in zip(points, points[1:]))  # time only increases
+    assert points[-1] == (rise_time(2) + PERIOD / 2 + CLOCK_EDGE, 0.0)
