@@ -2,7 +2,7 @@
 PY       := .venv/bin/python
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff pending droop trimdac-all power-breakdown blocks clean
+.PHONY: test unit signoff pending droop trimdac-all power-breakdown blocks offset-ranking crossings clean
 
 test: unit signoff pending
 
@@ -29,6 +29,14 @@ trimdac-all:
 
 power-breakdown:
 	$(PY) tools/power_breakdown.py build/power_breakdown
+
+# Offset sigma of each device group, its draws alone on the nominal netlist (48 samples at tt, two processes).
+offset-ranking:
+	$(PY) tools/offset_ranking.py
+
+# Each block's shortest bench at the eight crossings of process, temperature, supply and passives.
+crossings:
+	$(PY) tools/crossings.py
 
 blocks:
 	@set -e; for deck in benches/blocks/*.sp; do echo "== $$deck"; ngspice -b $$deck | grep -E '^[a-z_0-9]+ += ' ; done

@@ -133,6 +133,85 @@ trim samples 59 minutes of it, the ripple bench's slow corners the last 17 minut
 faults 217 s. That is far over the 30 minutes aimed at (pending trim_search_cost); an earlier run of
 the same design on a faster machine took 34.7 minutes (design notes, note 12).
 
+## Offset by device group
+
+The offset sigma before trim is ranked by putting the mismatch of one device group at a time on the
+nominal netlist (`make offset-ranking`, outside CI, two processes). The kit draws a MOS device's
+mismatch into its instance's delvto, a res_high_po unit's into the resistances of its head and
+body, and a MIM capacitor's into its capacitance. For each seed, tools/offset_ranking.py loads the
+trim bench's netlist (circuits/*.spice through lahtr/fixture.py, with a header written as signoff
+writes it and signoff's start-up lines, so that seed N draws what CI's trim sample N draws), reads
+every device's value, and sets one group's values with `alter` on the nominal netlist. The figure
+is code 0's threshold from above through the divider, minus the nominal threshold. The groups are
+a table of instance paths in lahtr/mismatch.py (GROUPS); a group with no device in the netlist is
+not run.
+
+Every draw at once on the nominal netlist repeats the mismatch netlist itself: seed 1 reads +2.664
+mV against +2.680 mV (CI's trim sample 1: +2.68 mV), a difference of 0.016 mV, and the all-groups
+sigma over the 48 samples is 4.71 mV (CI's offset sigma: 4.70 mV). The 25 special devices of the
+kit's flip-flops (21 in trim_decode, 4 in the bench's flag register) carry their draw in their
+model cards, which `alter` can't reach; they stay nominal, and the check above holds what they add to
+0.016 mV in that sample.
+
+Schematic, tt, code 0, seeds 1-48 (`make offset-ranking`: 2336 transients, 4223 s CPU, 36 minutes
+on two processes; an earlier run of the same ranking, with this machine more loaded, took 6350 s;
+the table with means is build/offset_ranking/ranking.md, copied to docs/offset_ranking.md):
+
+| group | instances | sigma (mV) | plan's budget line (mV) |
+|---|---|---|---|
+| input pair | first_stage XM1, XM2 | 2.80 | input pair 3.2 |
+| latch PMOS | latch XMP1, XMP2 | 2.59 | latch referred 1.5 |
+| divider units | divider XRT1-9, XRB1-11 | 1.73 | divider ratio 1.8 |
+| release devices | latch XMR1, XMR2 | 1.32 | latch referred |
+| latch NMOS | latch XMN1, XMN2 | 0.15 | latch referred |
+| filter MIMs | divider and ref_filter XCF | 0.13 | |
+| precharge | first_stage XMPC1, XMPC2 | 0.08 | precharge and C_Di 0.8 |
+| replica units | ref_filter XRT1-9, XRB1-11 | 0.07 | |
+| trim units | core XTP, XTN (30 units) | 0.05 | trim units 0.3 |
+| periphery | clock_gen, sr_latch, trim_decode | 0.04 | |
+| tails | first_stage XMT, latch XMTL | 0.01 | |
+| RSS of the groups | | 4.39 | 4.1 |
+| every draw at once | | 4.71 | |
+
+The latch referred line is 2.91 mV (RSS of its three groups) against its 1.5 mV budget, and the
+latch PMOS comes second only to the input pair. The sum of the groups' offsets follows every draw
+at once within 0.16 mV rms (0.38 mV at worst) per sample, so the groups add up; the RSS is lower
+than the all-groups sigma because the groups' offsets happen to correlate a little over 48 samples
+(input pair against divider +0.21, against release +0.19). The offsets are found to 0.05 mV, so
+the groups under about 0.1 mV are near the search's resolution.
+
+## Crossings
+
+Before the corners count as closed, each block's shortest bench runs once at the crossings that
+the specification's ranges allow (`make crossings`, outside CI, two processes). There are eight
+conditions, all at 1.71 V: ss at -20 C, ff at 105 C, sf at 105 C and fs at -20 C, each with
+res and cap both low and both high. The typical corner runs beside them for reference. The
+benches are each leaf block's check deck in benches/blocks, the droop deck and the delay bench.
+tools/crossings.py writes each condition's header as signoff writes header.spice, puts it in
+place of a block deck's `.lib` line (dropping the deck's own temperature and supply), builds the
+cells file from circuits/{cell}.spice and the kit's cells, and sets the SIGNOFF_* variables for
+the delay bench itself. At tt it repeats signoff's figures to the last digit (droop 4.387 ns,
+clock to flag 0.958 ns) and `make blocks`' divider figures.
+
+All 63 runs ran (schematic, nominal devices, `make crossings`: 4811 s CPU, 43 minutes on two
+processes; every figure is in docs/crossings.md, a copy of build/crossings/table.md). The worst of
+each whole-detector figure:
+
+| figure | worst crossing | typical | the specification's row |
+|---|---|---|---|
+| flag delay, worst of 4 phases | 5.57 ns (ss_cold_high) | 4.39 ns | 8 ns |
+| clock to valid flag, 5 mV overdrive | 1.25 ns (ss_cold_low) | 0.96 ns | 1.5 ns |
+| inputs' common-mode dip | 220 mV (sf_hot_high) | 176 mV | (DR-2) |
+| input filter time constant | 0.92-1.58 ns (high passives slowest) | 1.21 ns | near 1 ns |
+
+Clock to flag is slowest at ss cold with low passives (1.25 ns, against 1.22 ns at the ss corner,
+whose passives are high). With high passives, the crossing phase 1 ns into the cycle is flagged one
+cycle later than with low ones (5.3-5.6 ns against 1.5-1.9 ns), beside the slower filter (tau_ns
+1.46-1.58 ns against 0.92-1.00 ns). The trim register's setup and hold grow to 227 and 233 ps at ss
+cold (163 and 165 ps at tt), far inside the 2 ns phases, and no decode error is seen anywhere. The
+clock_gen, sr_latch and trim_decode decks hold no kit passive, so their low and high runs are the
+same.
+
 ## Layout of the repository
 
 - `circuits/` the blocks; `benches/` the sign-off benches (decks, posts and command benches) and
@@ -141,4 +220,5 @@ the same design on a faster machine took 34.7 minutes (design notes, note 12).
   `tests/` its tests, with `tests/cases/` (inputs written here) and `tests/faults/` (planted
   faults: patches applied to a copy by signoff);
 - `signoff/` the configuration, the locked limits and the pending list; `docs/` the design notes
-  and the review table; `tools/` the power breakdown and the droop plot.
+  and the review table; `tools/` the power breakdown, the droop plot, the offset ranking and the
+  crossings.

@@ -156,6 +156,18 @@ Runs named `signoff sim ... BENCH --corner C` were made from the project's root.
   through SPICE_USERINIT_DIR) sets `ngbehavior=hsa`, which changes how the kit's netlist is read
   and so the mismatch draw. With SPICE_USERINIT_DIR set to that folder the hand run repeats CI's
   figures to the last digit.
+- The offset ranking's first reading of the draws stopped with `no such device` and a garbled
+  name: ngspice corrupts a command line of a few thousand characters (a `print` of forty instance
+  parameters). The ranking now reads at most about 800 characters a command (lahtr/mismatch.py).
+- The kit's special devices (sky130_fd_pr__special_nfet_01v8, 21 in the kit's flip-flops and clock
+  gate of trim_decode, 4 in the bench's flag register) draw their mismatch into their own model
+  card (toxe, vth0, voff), not into delvto. An `altermod` of those three values on the nominal
+  netlist did not give the mismatch netlist's device back (threshold at the operating point
+  0.7239 V against 0.7210 V, tt seed 1, a dev run), so the ranking leaves them nominal; the
+  all-groups check (note 13) bounds what they add.
+- The first crossings run counted the trim_decode deck's `Error: measure ... out of interval` lines
+  as failures. The deck expects them (an output that does not move has no crossing and counts as
+  settled) and judges its measures itself, so tools/crossings.py no longer fails a run on them.
 
 ## 12. CI takes 83 minutes, not 30 (DR-9; pending trim_search_cost)
 - Symptom: `.ci/run` in a clean clone with an empty HOME took 4985 s on this machine's 8 cores
@@ -176,3 +188,17 @@ Runs named `signoff sim ... BENCH --corner C` were made from the project's root.
 - Open (pending trim_search_cost). The next attempts: fewer transients a sample (the memory
   approach from below measured on 12 samples a corner, not 48, if the trim rows allow it), and a
   shorter transient (the first decision's 2.7 ns settling shared between plans).
+
+## 13. Offset ranked by device group: the latch over its budget
+- Symptom: with each group's mismatch alone on the nominal netlist (`make offset-ranking`,
+  schematic, 48 samples at tt), the latch referred line is 2.91 mV (latch PMOS 2.59, release
+  devices 1.32, latch NMOS 0.15 mV) against its 1.5 mV budget; the input pair is 2.80 mV (budget
+  3.2) and the divider units 1.73 mV (budget 1.8). The offset sigma with every draw, 4.71 mV,
+  meets the 8 mV row and the 5 mV stretch row.
+- Cause, in part: the latch PMOS pair (2 x 0.35, about 7.0 mV sigma each, 9.9 mV for their
+  difference) reaches the input divided by about 3.8, and the release pair (about 8.2 mV for
+  their difference) by about 6.2, where the budget assumed a first-stage gain of 6 or more for the
+  whole latch (note 5).
+- Fix: open. The method was checked first: every draw at once on the nominal netlist gives
+  +2.664 mV for seed 1, the mismatch netlist itself +2.680 mV (CI's trim sample 1: +2.68 mV).
+
