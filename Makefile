@@ -4,7 +4,7 @@ VENV     := .venv/installed
 KLAYOUT_PY := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit layout layout-plot signoff pending droop trimdac-all power-breakdown blocks clean
+.PHONY: test unit layout layout-plot signoff pending droop trimdac-all power-breakdown blocks offset-ranking crossings clean
 
 test: unit layout signoff pending
 
@@ -46,6 +46,14 @@ trimdac-all: $(VENV) layout
 
 power-breakdown: $(VENV)
 	$(PY) tools/power_breakdown.py build/power_breakdown
+
+# Offset sigma of each device group, its draws alone on the nominal netlist (48 samples at tt, two processes).
+offset-ranking: $(VENV)
+	$(PY) tools/offset_ranking.py
+
+# Each block's shortest bench at the eight crossings of process, temperature, supply and passives.
+crossings: $(VENV) layout
+	$(PY) tools/crossings.py
 
 blocks:
 	@set -e; for deck in benches/blocks/*.sp; do echo "== $$deck"; ngspice -b $$deck | grep -E '^[a-z_0-9]+ += ' ; done
