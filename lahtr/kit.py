@@ -52,7 +52,8 @@ def header(process, temp, vdd, res="typ", cap="typ", seed=1, mismatch=False, par
 
 
 def bench_cells(config, bench):
-    """The cell list of a command bench in a signoff configuration, and the configuration's schematic pattern."""
+    """The cell list of a command bench in a signoff configuration, schematic throughout, and the
+    configuration's schematic pattern."""
     data = tomllib.loads(Path(config).read_text())
     pattern = data.get("library", {}).get("schematic", ["circuits/{cell}.spice"])[0]
     for entry in data.get("bench", []):
@@ -60,7 +61,12 @@ def bench_cells(config, bench):
             if "cell" not in entry:
                 raise KitError(f"bench {bench} of {config} lists no cells")
             cells = entry["cell"]
-            return ([cells] if isinstance(cells, str) else list(cells)), pattern
+            drawn = {own["name"]: own["schematic"] for own in data.get("cell", []) if "schematic" in own}
+            names = []
+            for name in [cells] if isinstance(cells, str) else cells:
+                # a drawn cell stands for its schematic's files, the cell itself and its children
+                names += [Path(path).stem for path in drawn[name]] if name in drawn else [name]
+            return names, pattern
     raise KitError(f"{config} has no bench {bench}")
 
 

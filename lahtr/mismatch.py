@@ -156,14 +156,14 @@ def offset(session, detector, devices, draws, names, nominal, centre, half):
     """Code 0's threshold (V) with the named devices at their drawn values, minus nominal; the devices
     are set back to their nominal values after it, also when the search fails.
 
-    The search's bracket is nominal + centre +/- half, moved outward by twice half where it proves wrong.
+    The search starts at nominal + centre +/- half (no narrower than 0.3 mV) and moves outward where it proves wrong.
     """
     missing = [name for name in names if name not in draws.sample]
     if missing:
         raise MismatchError(f"seed {draws.seed}: {missing[0]} has no draw to apply")
     apply(session, devices, {name: draws.sample[name] for name in names})
     try:
-        found = detector.threshold(0, nominal + centre - half, nominal + centre + half, widen=max(2 * half, 1e-3))
+        found = detector.threshold(0, nominal + centre, max(half, 0.3e-3))
     finally:
         apply(session, devices, {name: draws.nominal[name] for name in names})
     return found.above - nominal

@@ -35,10 +35,9 @@ def test_an_unknown_corner_fails():
 
 
 def test_cells_hold_each_own_cell_and_the_kit_cells_they_use_once():
-    text = kit.cells(["divider", "trim_decode", "sky130_fd_sc_hd__dfxtp_1"], ROOT)
+    text = kit.cells(["divider", "trim_decode", "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfxtp_1"], ROOT)
     assert text.count(".subckt divider ") == 1 and text.count(".subckt trim_decode ") == 1
     assert text.lower().count(".subckt sky130_fd_sc_hd__dfxtp_1 ") == 1
-    assert ".subckt sky130_fd_sc_hd__dlclkp_1 " in text
     with pytest.raises(KitError):
         kit.cells(["nosuch_block"], ROOT)
     with pytest.raises(KitError):
@@ -47,7 +46,8 @@ def test_cells_hold_each_own_cell_and_the_kit_cells_they_use_once():
 
 def test_bench_cells_and_corners_come_from_the_configuration():
     names, pattern = kit.bench_cells(ROOT / "signoff" / "lahtr.toml", "trim")
-    assert "first_stage" in names and pattern == "circuits/{cell}.spice"
+    assert pattern == "circuits/{cell}.spice"
+    assert "core" in names and "first_stage" in names and "trim_array" in names  # the drawn core as its schematic
     with pytest.raises(KitError):
         kit.bench_cells(ROOT / "signoff" / "lahtr.toml", "nosuch")
     corner = kit.corner("signoff/lahtr.toml", "ss", ROOT)

@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from lahtr import mismatch
@@ -139,6 +140,8 @@ class ModelSession:
 class ModelFixture:
     """A detector whose threshold (V, comparator-referred) moves by +1 x XM1's delvto and -1 x XM2's."""
 
+    avdd = 1.8
+
     def __init__(self, session, base):
         self.session, self.base, self.level = session, base, 0.0
 
@@ -148,13 +151,17 @@ class ModelFixture:
     def rail(self, volts):
         self.level = volts * 0.55
 
-    def run(self, decisions, step="50p"):
-        return decisions
-
-    def flags(self, record, decisions, unsure=()):
+    def run(self, decisions, step="50p", tail=0.0):
         values = self.session.values
         threshold = self.base + values[f"m.xdut.xcore.xfs.xm1.{NFET}"] - values[f"m.xdut.xcore.xfs.xm2.{NFET}"]
-        return [int(self.level < threshold)] * decisions
+        grid = np.arange(0.0, 1.3e-9, 2e-12)
+        return [1.8 * np.tanh(1e-4 * np.exp(grid / 100e-12) * (threshold - self.level) / 1e-3)] * decisions
+
+    def margin(self, record, decision):
+        return record[decision - 1]
+
+    def flags(self, record, decisions, unsure=(), after=0.0):
+        return [int(trace[-1] > 0) for trace in record[:decisions]]
 
 
 def test_a_group_offset_is_its_draws_alone_and_the_devices_are_set_back():

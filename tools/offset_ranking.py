@@ -57,7 +57,7 @@ def read_draws(setup, seeds, with_threshold):
         nominal = mismatch.read_values(session, devices)
         if with_threshold:
             detector = Detector(fixture)
-            threshold = detector.threshold(0, TARGET - NOMINAL_SPAN, TARGET + NOMINAL_SPAN, widen=NOMINAL_SPAN).above
+            threshold = detector.threshold(0, TARGET, NOMINAL_SPAN).above
             transients = detector.transients
         samples = {}
         for seed in seeds:
@@ -98,7 +98,7 @@ def measure_itself(setup, seed, centre, half):
     started = time.process_time()
     with Session(setup.folder / "logs" / f"check_{seed}.log", spiceinit=setup.start_up) as session:
         detector = Detector(setup.fixture(session, seed, f"check_{seed}"))
-        found = detector.threshold(0, centre - half, centre + half, widen=max(2 * half, 1e-3))
+        found = detector.threshold(0, centre, max(half, 0.3e-3))
     return {"threshold": found.above, "transients": detector.transients, "cpu": time.process_time() - started}
 
 
