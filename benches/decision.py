@@ -6,10 +6,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lahtr import environment, figures, timing, wave  # noqa: E402
-from lahtr.fixture import RATIO  # noqa: E402
+from lahtr.fixture import MARGIN_STEP, RATIO, WINDOW  # noqa: E402
 from lahtr.ngspice import Session, SimulationError  # noqa: E402
-from lahtr.search import SearchError, bisect_lazy  # noqa: E402
-from lahtr.threshold import RESOLUTION  # noqa: E402
+from lahtr.search import Probe, SearchError, secant_threshold  # noqa: E402
+from lahtr.threshold import NARROW, REACH, SATURATION  # noqa: E402
 
 PERIOD = 4e-9
 FIRST_RISE = 2.5e-9
@@ -17,7 +17,7 @@ MOVE_AFTER = 0.5e-9  # the rail moves once the decision before it is taken
 RAMP = 100e-12
 READ_AFTER = 1.9e-9  # both outputs are read just before the clock falls and the latch releases them
 OVERDRIVE = 5e-3  # V at the comparator
-BRACKET = 10e-3
+BRACKET = 6e-3
 # Each decision kicks the inputs apart by some 5 % of its overdrive, and the precharge pumps their
 # common mode up over the first three cycles; the input filter (about 1 ns) keeps a few percent of
 # each kick and rail step for the next decision. So the rail approaches the level under test in
@@ -86,17 +86,16 @@ class Bench:
             found.append(int(below > above) if abs(below - above) >= 10e-3 else None)
         return record, found
 
-    def decide(self, level):
-        """The test decision at a level approached from above, and the pre-decisions before it.
-
-        A level within microvolts of the threshold can leave the latch unresolved until the clock
-        falls; OUTN has then not won, and the flag behind it keeps the decision before (above).
-        """
-        _, found = self.run([*(level + step for step in APPROACH), level])
+    def probe(self, level):
+        """The test decision's regeneration, v(OUTN) - v(OUTP) from its clock edge, at a level approached from
+        above, and the pre-decisions before it."""
+        record, found = self.run([*(level + step for step in APPROACH), level])
         if found[-1] is None:
             self.unresolved += 1
-        return found[-1] or 0, found[:-1]
-
+        edge = wave.crossings(record["time"], record["v(clk)"], self.vdd / 2, "rise")[len(APPROACH)]
+        grid = edge + np.arange(0.0, WINDOW + MARGIN_STEP / 2, MARGIN_STEP)
+        trace = np.interp(grid, record["time"], record["v(outn)"] - record["v(outp)"])
+        return Probe(level, trace), found[:-1]
 
 def main():
     corner = environment.corner()
@@ -112,15 +111,17 @@ def main():
         # THRESHOLD FROM ABOVE
         seen = []
 
-        def decide(level):
-            flag, before = bench.decide(level)
+        def measure(level):
+            found, before = bench.probe(level)
             seen.append((level, before))
-            return flag, flag
+            return found
 
-        threshold, _, _ = bisect_lazy(decide, corner.vref - BRACKET, corner.vref + BRACKET, RESOLUTION, 40, BRACKET)
+        threshold = secant_threshold(measure, corner.vref, BRACKET, narrow=NARROW, max_probes=12,
+                                     saturation=SATURATION * corner.vdd, reach=REACH).level
         for level, before in seen:
-            if abs(level - threshold) <= RESOLUTION and any(flag != 0 for flag in before):
-                raise DecisionError(f"at {level * 1e3:.3f} mV, next to the threshold, the pre-decisions were {before}, not all 0 (above)")
+            # every pre-decision stands at least 0.05 mV above the threshold: each must be 0
+            if level + min(APPROACH) > threshold + 0.05e-3 and any(flag != 0 for flag in before):
+                raise DecisionError(f"at {level * 1e3:.3f} mV the pre-decisions were {before}, not all 0 (above)")
 
         # 5 mV BEYOND IT ON EACH SIDE
         delays = {}

@@ -61,13 +61,18 @@ def bench_cells(config, bench):
             if "cell" not in entry:
                 raise KitError(f"bench {bench} of {config} lists no cells")
             cells = entry["cell"]
-            drawn = {own["name"]: own["schematic"] for own in data.get("cell", []) if "schematic" in own}
-            names = []
-            for name in [cells] if isinstance(cells, str) else cells:
-                # a drawn cell stands for its schematic's files, the cell itself and its children
-                names += [Path(path).stem for path in drawn[name]] if name in drawn else [name]
-            return names, pattern
+            return schematic_names(data, [cells] if isinstance(cells, str) else cells), pattern
     raise KitError(f"{config} has no bench {bench}")
+
+
+def schematic_names(data, names):
+    """Cell names with each drawn cell of a configuration (a [[cell]] with its own schematic files)
+    replaced by those files' cells: the cell itself and its children."""
+    drawn = {own["name"]: own["schematic"] for own in data.get("cell", []) if "schematic" in own}
+    found = []
+    for name in names:
+        found += [Path(path).stem for path in drawn[name]] if name in drawn else [name]
+    return found
 
 
 def library_cells():

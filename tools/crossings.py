@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 from lahtr import crossings, kit  # noqa: E402
 
 CONFIG = "signoff/lahtr.toml"
+CORE_CONFIG = "signoff/core.toml"  # the drawn core's own bench, decision, run here on its schematic
 TIME_OUT = 1800  # s for one run
 
 
@@ -55,8 +56,8 @@ def failure(code, output, figures):
 
 
 class Crossing:
-    def __init__(self, folder, condition, corner_params, start_up):
-        self.condition, self.start_up = condition, start_up
+    def __init__(self, folder, condition, corner_params, start_up, config):
+        self.condition, self.start_up, self.config = condition, start_up, config
         self.folder = folder / condition.name
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header = self.folder / "header.spice"
@@ -99,7 +100,7 @@ class Crossing:
     def command(self, bench, corner_params, pattern):
         folder = self.folder / bench["name"]
         folder.mkdir(exist_ok=True)
-        names = bench["cell"] if isinstance(bench["cell"], list) else [bench["cell"]]
+        names = kit.schematic_names(self.config, bench["cell"] if isinstance(bench["cell"], list) else [bench["cell"]])
         netlist = folder / "cells.spice"
         netlist.write_text(kit.cells(names, ROOT, pattern, title=f"cells of bench {bench['name']}"))
         condition = self.condition
@@ -130,6 +131,7 @@ def main():
     config = tomllib.loads((ROOT / CONFIG).read_text())
     library = config["library"]
     benches = {bench["name"]: bench for bench in config["bench"]}
+    core = {bench["name"]: bench for bench in tomllib.loads((ROOT / CORE_CONFIG).read_text())["bench"]}
     corner_params = kit.corner(CONFIG, "tt", ROOT)["params"]
     conditions = [crossings.REFERENCE, *crossings.CONDITIONS]
     if arguments.only:
@@ -138,7 +140,7 @@ def main():
             parser.error(f"no condition {', '.join(sorted(unknown))}")
         conditions = [condition for condition in conditions if condition.name in arguments.only]
     decks = sorted((ROOT / "benches" / "blocks").glob("*.sp"))
-    order = [deck.stem for deck in decks] + ["droop", "delay"]
+    order = [deck.stem for deck in decks] + ["decision", "droop", "delay"]
     if arguments.benches:
         order = [name for name in order if name in arguments.benches]
         if not order:
@@ -146,14 +148,17 @@ def main():
 
     tasks = []
     for condition in conditions:
-        crossing = Crossing(folder, condition, corner_params, start_up)
+        crossing = Crossing(folder, condition, corner_params, start_up, config)
         for deck in decks:
             if deck.stem in order:
                 tasks.append((deck.stem, condition.name, lambda crossing=crossing, deck=deck: crossing.block(deck)))
         if "droop" in order:
-            tasks.append(("droop", condition.name, lambda crossing=crossing: crossing.deck(benches["droop"], (library["cells"], library["schematic"][0]))))
+            tasks.append(("droop", condition.name, lambda crossing=crossing: crossing.deck(
+                benches["droop"], (kit.schematic_names(config, library["cells"]), library["schematic"][0]))))
         if "delay" in order:
             tasks.append(("delay", condition.name, lambda crossing=crossing: crossing.command(benches["delay"], corner_params, library["schematic"][0])))
+        if "decision" in order:
+            tasks.append(("decision", condition.name, lambda crossing=crossing: crossing.command(core["decision"], corner_params, library["schematic"][0])))
 
     results = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.workers) as pool:
@@ -171,8 +176,8 @@ def main():
     cpu = sum(result.cpu for result in results)
     text = "\n".join([
         "# Crossings", "",
-        "Written by tools/crossings.py (`make crossings`). Schematic with estimated wire loads, nominal devices "
-        "(no mismatch). Each block's check deck in benches/blocks, the droop deck and the delay bench, at the "
+        "Written by tools/crossings.py (`make crossings`). Schematic, nominal devices (no mismatch), the core "
+        "without its wiring. Each block's check deck in benches/blocks, the core's decision bench, the droop deck and the delay bench, at the "
         "typical corner for reference and at each crossing. The figures are those each deck or bench prints; "
         "no limit is applied here.", "",
         "| condition | process | temperature (C) | supply (V) | res and cap |", "|---|---|---|---|---|",
