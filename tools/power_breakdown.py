@@ -22,7 +22,7 @@ power that the supplies deliver (AVDD and the rail, as power_uw is measured) wit
 copy missed a current path and the script fails. With --check, the sum must also agree with the
 given power_uw (from `signoff sim signoff/lahtr.toml power --corner tt`) within 2 %.
 
-Figures are from the schematic (transistor level, estimated wire loads). Exits 1 with a message
+Figures are from the schematic (transistor level, estimated wire loads; the drawn core without its wiring). Exits 1 with a message
 on any failure: a missing file, an ngspice error, a garbled record, a failed check.
 """
 
@@ -38,6 +38,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from lahtr import kit  # noqa: E402
 from lahtr.figures import emit, note  # noqa: E402
 from lahtr.wave import WaveError, read_wrdata  # noqa: E402
 
@@ -166,7 +167,9 @@ def leaf_files():
     pattern = library.get("schematic", [None])[0]
     if not pattern or not library.get("cells"):
         raise BreakdownError("signoff/lahtr.toml lists no [library] cells and schematic")
-    files = [ROOT / pattern.format(cell=cell) for cell in library["cells"]]
+    # the drawn core by its schematic's files, whose core.spice the deck opens itself
+    names = [name for name in kit.schematic_names(config, library["cells"]) if name != "core"]
+    files = [ROOT / pattern.format(cell=cell) for cell in names]
     missing = [str(path) for path in files if not path.exists()]
     if missing:
         raise BreakdownError(f"missing leaf blocks: {', '.join(missing)}")

@@ -427,3 +427,24 @@ codes changing 1 ns after each fall, schematic) unless named:
   whole latch (note 5).
 - Fix: open. The method was checked first: every draw at once on the nominal netlist gives
   +2.664 mV for seed 1, the mismatch netlist itself +2.680 mV (CI's trim sample 1: +2.68 mV).
+
+## 22. The inputs' common-mode dip: three attempts
+- Symptom: the delay bench's cm_dip_mv, the largest fall of INP or INN within 1 ns of the clock
+  edge, is 265 mV at tt and 244 mV at ss on the schematic (`signoff sim signoff/lahtr.toml delay
+  --corner tt --schematic`, and ss), 245 and 225 mV on the extracted core, against the 20 % of the
+  pair's overdrive (about 30 mV) that the plan's budget allows. Clock to flag is met with it:
+  0.97 and 1.16 ns on the schematic, 1.12 and 1.37 ns extracted, against 1.5 ns.
+- Cause: two parts. The pair's gate charge as the tail turns on (about 170 mV, the first
+  landing's whole dip), and, since the neutralisation, the integration nodes' fall reaching both
+  inputs through the neutralisation devices as well as the pair's own overlap, as common mode.
+- Attempt 1, the neutralisation itself (note 13): the dip grew from 176 to 264 mV at tt, while
+  the input difference is now kept (diff_kept_300ps 1.06) and clock to flag fell at ss.
+- Attempt 2, a 3.9 fF MIM capacitor from CLK_I to each input, to put back the charge the tail
+  draws: 216 mV at tt and 168 mV at ss, but clock to flag at ss rose from 1.16 to 1.28 ns, and
+  the kick landing on the inputs with the edge made diff_kept_300ps read 1.76 and 2.32. Not kept.
+- Attempt 3, a smaller pair (5.6 x 0.36 um, two thirds of the gate area): 245 and 222 mV, clock
+  to flag 0.95 and 1.15 ns, at a pair offset about 22 % higher (by the offset ranking's pair
+  figure), which would leave the 5 mV stretch row of offset sigma without margin. Not kept.
+- Open (pending cm_dip_budget): the dip is common mode, arrives alike on both inputs through the
+  replica network, and its cost, a slower integration, is inside the clock-to-flag row at every
+  corner.
