@@ -8,8 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lahtr import environment, figures, timing, wave  # noqa: E402
 from lahtr.fixture import RATIO  # noqa: E402
 from lahtr.ngspice import Session, SimulationError  # noqa: E402
-from lahtr.search import SearchError, bisect_lazy  # noqa: E402
-from lahtr.threshold import RESOLUTION  # noqa: E402
+from lahtr.search import SearchError  # noqa: E402
 
 PERIOD = 4e-9
 FIRST_RISE = 2.5e-9
@@ -18,6 +17,8 @@ RAMP = 100e-12
 READ_AFTER = 1.9e-9  # both outputs are read just before the clock falls and the latch releases them
 OVERDRIVE = 5e-3  # V at the comparator
 BRACKET = 10e-3
+RESOLUTION = 0.05e-3  # V at the comparator
+MAX_DECISIONS = 40
 # Each decision kicks the inputs apart by some 5 % of its overdrive, and the precharge pumps their
 # common mode up over the first three cycles; the input filter (about 1 ns) keeps a few percent of
 # each kick and rail step for the next decision. So the rail approaches the level under test in
@@ -32,6 +33,38 @@ class DecisionError(RuntimeError):
 
 def rise_time(decision):
     return FIRST_RISE + PERIOD * (decision - 1)
+
+
+def bisect(decide, low, high):
+    """The level where decide's flag turns from 1 (below) to 0 (above), to RESOLUTION.
+
+    [low, high] is a prediction: its ends are evaluated only once the bracket is narrower than
+    RESOLUTION, and an end that proves wrong moves the bracket outward by BRACKET.
+    """
+    known = [False, False]
+    for _ in range(MAX_DECISIONS):
+        if high - low >= RESOLUTION:
+            level = (low + high) / 2
+        elif not all(known):
+            level = high if known[0] else low
+        else:
+            return (low + high) / 2
+        flag = decide(level)
+        if low < level < high:
+            if flag:
+                low, known[0] = level, True
+            else:
+                high, known[1] = level, True
+        elif level == low:
+            if flag:
+                known[0] = True
+            else:  # the threshold lies below the predicted low end
+                low, high, known = low - BRACKET, low, [False, True]
+        elif not flag:
+            known[1] = True
+        else:  # the threshold lies above the predicted high end
+            low, high, known = high, high + BRACKET, [True, False]
+    raise SearchError(f"{MAX_DECISIONS} decisions left a bracket of {(high - low) * 1e3:.3f} mV")
 
 
 class Bench:
@@ -115,9 +148,9 @@ def main():
         def decide(level):
             flag, before = bench.decide(level)
             seen.append((level, before))
-            return flag, flag
+            return flag
 
-        threshold, _, _ = bisect_lazy(decide, corner.vref - BRACKET, corner.vref + BRACKET, RESOLUTION, 40, BRACKET)
+        threshold = bisect(decide, corner.vref - BRACKET, corner.vref + BRACKET)
         for level, before in seen:
             if abs(level - threshold) <= RESOLUTION and any(flag != 0 for flag in before):
                 raise DecisionError(f"at {level * 1e3:.3f} mV, next to the threshold, the pre-decisions were {before}, not all 0 (above)")
