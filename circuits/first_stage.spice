@@ -4,11 +4,10 @@ XM1 DIP INP CS AVSS sky130_fd_pr__nfet_01v8 w=7 l=0.43 nf=2 ad=1.015 as=2.03 pd=
 XM2 DIN INN CS AVSS sky130_fd_pr__nfet_01v8 w=7 l=0.43 nf=2 ad=1.015 as=2.03 pd=0.58 ps=8.16 $ reference side, same
 
 * neutralisation
-* Each device is a gate capacitor, source and drain both on the opposite integration node, so the
-* Di swing reaches both inputs alike and the pair's gate-drain feedback no longer eats the input
-* difference. It stays off until the far node has fallen below INP - Vth, after the decision.
-XMN1 DIN INP DIN AVSS sky130_fd_pr__nfet_01v8 w=7 l=0.43 nf=2 ad=1.015 as=2.03 pd=0.58 ps=8.16 $ the pair's size: its drain overlap plus the drawn core's couplings
-XMN2 DIP INN DIP AVSS sky130_fd_pr__nfet_01v8 w=7 l=0.43 nf=2 ad=1.015 as=2.03 pd=0.58 ps=8.16 $ mirror of XMN1
+* Each capacitor couples an input to the opposite integration node, so the Di swing reaches both
+* inputs alike and the pair's gate-drain feedback no longer eats the input difference.
+XMN1 INP DIN sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 $ 1.15 um: kept difference 0.92 at ff, memory 0.15 mV at tt on the extracted core
+XMN2 INN DIP sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 $ mirror of XMN1
 
 * clocked tail and precharge
 XMT CS CLK_I AVSS AVSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74 $ triode when on: keeps the pair's overdrive at ss, -20 C, 1.71 V

@@ -8,6 +8,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
 }
 TEXT = 5  # label datatype of li and the metals
 
@@ -54,12 +55,15 @@ def cut(layer, x, y, size):
 
 def diffusion_contacts(x, low, high, pads=None):
     """licon, li and mcon on one source or drain between low and high; returns met1's extent.
-    With pads (a list of y), met1 is only a pad at each, where a via will land."""
+    With pads (a list of y), met1 is only a pad at each, where a via will land; with an empty
+    list there is li alone, and li's extent is returned."""
     licons = cuts(170, 170, low + 60, high - 60)
     for y in licons:
         cut("licon", x, y, 170)
     bottom, top = licons[0] - 85, licons[-1] + 85
     box("li", x - 85, bottom - 80, x + 85, top + 80)
+    if pads is not None and not pads:
+        return bottom - 80, top + 80
     if pads:
         for y in pads:
             cut("mcon", x, y, 170)
@@ -94,6 +98,12 @@ def via2(x, y):
     box("met3", x - 165, y - 165, x + 165, y + 165)
 
 
+def via3(x, y):
+    cut("via3", x, y, 200)
+    box("met3", x - 165, y - 165, x + 165, y + 165)
+    box("met4", x - 165, y - 165, x + 165, y + 165)
+
+
 def track(x1, x2, y, width=TRACK):
     box("met2", x1, y - width // 2, x2, y + width // 2)
 
@@ -113,7 +123,8 @@ class Row:
 
     gates: (length, width) of each gate, left to right; where two neighbouring gates differ in
     width, the diffusion steps 0.25 um beyond the wider one. pads: {region: [y, ...]} for regions
-    whose met1 is only a via pad at each y (integration nodes, to keep their capacitance down).
+    whose met1 is only a via pad at each y (integration nodes, to keep their capacitance down), or
+    [] for li alone.
     """
 
     def __init__(self, y, gates, region=REGION, pmos=False, left=None, pads=None):
@@ -167,16 +178,21 @@ class Row:
         wire(self.regions[n], min(low, y1), max(high, y2))
 
 
-def tap_rail(x1, x2, y, well):
-    """A substrate (psdm) or n-well (nsdm) tap from x1 to x2, bottom at y; met1 on it, 230 high."""
+def tap_rail(x1, x2, y, well, openings=()):
+    """A substrate (psdm) or n-well (nsdm) tap from x1 to x2, bottom at y; met1 on it, 230 high,
+    but for openings, (x1, x2) spans where met1 crosses the rail and li alone carries it."""
     box("tap", x1, y, x2, y + 410)
     licons = cuts(170, 170, x1 + 120, x2 - 120)
     for x in licons:
         cut("licon", x, y + 205, 170)
     box("li", licons[0] - 165, y + 120, licons[-1] + 165, y + 290)
     for x in cuts(170, 190, licons[0] - 85, licons[-1] + 85):
-        cut("mcon", x, y + 205, 170)
-    box("met1", licons[0] - 145, y + 90, licons[-1] + 145, y + 320)
+        if not any(low - 85 < x < high + 85 for low, high in openings):
+            cut("mcon", x, y + 205, 170)
+    rail = db.Region(db.Box(licons[0] - 145, y + 90, licons[-1] + 145, y + 320))
+    for low, high in openings:
+        rail -= db.Region(db.Box(low, y, high, y + 410))
+    core.shapes(layout.layer(*LAYERS["met1"])).insert(rail)
     grow("nsdm" if well else "psdm", x1, y, x2, y + 410, 125)
     if well:
         grow("nwell", x1, y, x2, y + 410, 180)
@@ -184,113 +200,190 @@ def tap_rail(x1, x2, y, well):
 
 
 # FLOORPLAN: x = 0 is the axis; rows from the bottom: substrate tap, pair row 1, tail, pair row 2,
-# substrate tap, latch NMOS, latch PMOS, precharge, n-well tap. y below is each row's centre line.
-Y_ROW1 = 4345  # the far input bus as far from the bottom tap as the other is from the middle one
-PAIR = [(430, 3500), (430, 3500), (430, 3500), (430, 3500)]  # XMN, XM, XM, XMN fingers
-DUMMY_X = 3070  # outer region of each dummy island, where the AVSS pillar runs
-INPUT_X = DUMMY_X  # INP (left) and INN (right) met3 pillars, over the AVSS ones
-SPINE_X = 3520  # DIP (left) and DIN (right) met1 spines
-CLOCK_X = 7100  # CLK_I met3 pillars, outside the banks, clear of every input and DIP or DIN wire
-OUTPUT_X = 700  # OUTP (left) and OUTN (right) met3 pillars
-BANK_X = 6580  # outer edge of each trim bank's diffusion
+# substrate tap, latch NMOS, latch PMOS, n-well tap. Each integration node has a short spine beside
+# the pair, from row 1 to row 2, with the precharge device in its own well inside it at the tail,
+# and outside it the trim bank at row 1 and the neutralisation capacitor at row 2; its release
+# gate stands straight over its drain in row 2. y below is each row's centre line.
+PAIR = [(430, 3500), (430, 3500)]  # XM1 and XM2 fingers in row 1
+DUMMY_X = 2150  # outer region of each dummy island
+AVSS_X = DUMMY_X - REGION - 430  # inner region of each dummy island, where the AVSS pillar runs
+INPUT_X = DUMMY_X  # INN (left) and INP (right) met3 pillars
+SPINE_X = 2600  # DIP (left) and DIN (right) met1 spines
+OUTPUT_X = 490  # OUTN (left) and OUTP (right) met3 pillars, each over its latch drain and clear of the release gates
+OUTPUT_WIDTH = 300
+CAPM_X = 3700  # inner edge of each capacitor: 1.2 um of bottom plate clear of the input pillar (capm.2b)
+CAPM = 1150  # capacitor side
+TAP_GAP = 400  # from each far input bus to its substrate tap's met1
+BUS_PITCH = 500
+BUS_GAP = 750  # from a pair row's diffusion to its near bus
 
 rail_low, rail_high = tap_rail(-DUMMY_X - 205, DUMMY_X + 205, 0, well=False)
+far_low = rail_high + TAP_GAP
+near_low = far_low + BUS_PITCH
+Y_ROW1 = near_low + BUS_GAP + PAIR[0][1] // 2
 
-# INPUT PAIR AND NEUTRALISATION, CROSS-COUPLED IN TWO ROWS WITH DUMMY ISLANDS
-# row 1, left to right: DIP | XMN2 (INN) | DIP | XM1 (INP) | CS | XM2 (INN) | DIN | XMN1 (INP) | DIN
-# row 2 is its mirror image: DIN | XMN1 | DIN | XM2 | CS | XM1 | DIP | XMN2 | DIP
-row1 = Row(Y_ROW1, PAIR, pads={0: [Y_ROW1], 1: [Y_ROW1], 3: [Y_ROW1], 4: [Y_ROW1]})
+# INPUT PAIR, CROSS-COUPLED IN TWO ROWS WITH DUMMY ISLANDS
+# row 1: DIP | XM1 (INP) | CS | XM2 (INN) | DIN; row 2 is its mirror image
+drain_y = Y_ROW1 + PAIR[0][1] // 2 - 200  # row 1's drains are taken at their top, where the spines begin
+row1 = Row(Y_ROW1, PAIR, pads={0: [drain_y], 2: [drain_y]})
 
 # TAIL BETWEEN THE ROWS (XMT, 4 x 2 um, l 0.15): CS | AVSS | CS | AVSS | CS, CLK_I bar below
 Y_TAIL = row1.top + 900 + 1000
 tail = Row(Y_TAIL, [(150, 2000)] * 4)
-clock_low = tail.bottom - 385
+clock_y = tail.bottom - 385
 box("poly", tail.gate_x[0] - 75, tail.bottom - 550, tail.gate_x[-1] + 75, tail.bottom - 130)
 for side in (-1, 1):
-    poly_contact(side * 490, clock_low)
-    via1(side * 490, clock_low)
-track(-CLOCK_X, CLOCK_X, clock_low)
+    poly_contact(side * 490, clock_y)
+    via1(side * 490, clock_y)
 track(tail.regions[0] - 160, tail.regions[4] + 160, Y_TAIL - 400)
 for n in (0, 2, 4):
     via1(tail.regions[n], Y_TAIL - 400)
-track(-DUMMY_X, DUMMY_X, Y_TAIL + 400)
-for x in (-DUMMY_X, tail.regions[1], tail.regions[3], DUMMY_X):
+track(-AVSS_X, AVSS_X, Y_TAIL + 400)
+for x in (-AVSS_X, tail.regions[1], tail.regions[3], AVSS_X):
     via1(x, Y_TAIL + 400)
 
-Y_ROW2 = tail.top + 500 + 1750
-row2 = Row(Y_ROW2, PAIR, pads={0: [Y_ROW2 + 250], 1: [Y_ROW2 + 250], 3: [Y_ROW2 - 250], 4: [Y_ROW2 - 250]})
+Y_ROW2 = tail.top + 500 + PAIR[0][1] // 2
+CROSS_Y = Y_ROW2 - PAIR[0][1] // 2 + 550  # row 2's drain tracks, low in the row to keep the spines short
+riser_y = Y_ROW2 + PAIR[0][1] // 2 - 200  # row 2's drains meet the risers at their top; li carries them down to the tracks
+row2 = Row(Y_ROW2, PAIR, pads={0: [CROSS_Y + 250, riser_y], 2: [CROSS_Y - 250, riser_y]})
 rows = [row1, row2]
-wire(0, row1.met1[2][0], row2.met1[2][1])  # CS through the tail's centre
+wire(0, row1.met1[1][0], row2.met1[1][1])  # CS through the tail's centre
 dummies = []
 for y in (Y_ROW1, Y_ROW2):
     for side in (-1, 1):
         left = -DUMMY_X - 170 if side < 0 else DUMMY_X + 170 - 2 * REGION - 430
-        dummies.append(Row(y, [(430, 3500)], left=left))
+        dummies.append(Row(y, [(430, 3500)], left=left, pads={0 if side < 0 else 1: []}))
 
 # gate stubs to the input buses: row 1 below, row 2 above; each input has one near and one far bus
-near_low, far_low = row1.bottom - 985, row1.bottom - 1585
-near_high, far_high = row2.top + 985, row2.top + 1585
+near_high = row2.top + BUS_GAP
+far_high = near_high + BUS_PITCH
 bus_y = {("INN", 0): near_low, ("INP", 0): far_low, ("INP", 1): near_high, ("INN", 1): far_high}
-row_gates = [["INN", "INP", "INN", "INP"], ["INP", "INN", "INP", "INN"]]
+row_gates = [["INP", "INN"], ["INN", "INP"]]
 for index, (row, names) in enumerate(zip(rows, row_gates)):
     for n, name in enumerate(names):
         x, y = row.gate_pad(n, above=index == 1)
         target = bus_y[name, index]
-        wire(x, min(y - 175, target), max(y + 175, target))
+        far = far_low if index == 0 else far_high  # every stub as long as the far one
+        wire(x, min(y - 175, target, far), max(y + 175, target, far))
         via1(x, target)
-for name, side in (("INP", -1), ("INN", 1)):
-    for index in (0, 1):  # every bus from its pillar to the outer gate across the axis, some ends idle
+# Each input's pillar stands on the far side from its own integration node's spine, so that the
+# pillar's coupling to the spine beside it adds to the neutralisation instead of cancelling it.
+for name, side in (("INN", -1), ("INP", 1)):
+    for index in (0, 1):  # every bus from its pillar to the outer gate across the axis, one end idle
         y = bus_y[name, index]
-        track(side * INPUT_X, -side * (row1.gate_x[3] + 160), y)
+        track(side * INPUT_X, -side * (row1.gate_x[-1] + 160), y)
         via2(side * INPUT_X, y)
-    pillar(side * INPUT_X, far_low - 165, far_high + 165)  # both pillars alike, one end of each idle
+    pillar(side * INPUT_X, far_low - 165, far_high + 165)
     label("met3", name, side * INPUT_X, Y_TAIL)
 
-# dummy islands: gate and both regions on the AVSS pillar
+# AVSS met2 between each row and its near bus: Magic couples a met2 line to the next one in its
+# plane however far, so without these the near bus of row 1 alone saw CLK_I's track across the row.
+for y in (row1.bottom - 250, row2.top + 250):
+    track(-DUMMY_X, DUMMY_X, y)
+    for x in (-AVSS_X, AVSS_X):
+        via1(x, y)
+
+# dummy islands: gate and both regions on the AVSS pillar, the outer region through li alone so
+# that no met1 of AVSS runs beside the spines
 for dummy in dummies:
     x, y = dummy.gate_pad(0, above=dummy.y == Y_ROW2)
-    inner = 1 if dummy.regions[0] < 0 else 0
-    box("met1", min(dummy.regions) - 115, y - 160, max(dummy.regions) + 115, y + 160)
+    inner, outer = (1, 0) if dummy.regions[0] < 0 else (0, 1)
+    box("met1", min(x, dummy.regions[inner]) - 145, y - 160, max(x, dummy.regions[inner]) + 145, y + 160)
     dummy.strap(inner, y, y)
+    xo = dummy.regions[outer]
+    low, high = dummy.met1[outer]
+    box("li", xo - 85, min(y - 85, low), xo + 85, max(y + 85, high))
+    box("li", min(x, xo) - 85, y - 85, max(x, xo) + 85, y + 85)
 
-# drains: row 1 on one split track at its centre, row 2 on two long tracks that cross the axis,
-# between AVSS shields, so that each sees the other and a shield beside it and the row below
+# drains: row 1 straight out to the spines, row 2 on two tracks that cross the axis
 for side in (-1, 1):
-    near = [1, 0] if side < 0 else [3, 4]
-    far = [3, 4] if side < 0 else [1, 0]
-    track(side * SPINE_X, row1.regions[near[0]], Y_ROW1)
-    for n in near:
-        via1(row1.regions[n], Y_ROW1)
-    y = Y_ROW2 + side * 250
-    track(side * SPINE_X, row2.regions[far[1]], y)
-    for n in far:
-        via1(row2.regions[n], y)
-    via1(side * SPINE_X, Y_ROW1)
+    near, far = (0, 2) if side < 0 else (2, 0)
+    track(side * SPINE_X, row1.regions[near], drain_y)
+    via1(row1.regions[near], drain_y)
+    via1(side * SPINE_X, drain_y)
+    y = CROSS_Y + side * 250
+    track(side * SPINE_X, row2.regions[far], y)
+    via1(row2.regions[far], y)
     via1(side * SPINE_X, y)
-    track(-DUMMY_X, DUMMY_X, Y_ROW2 + side * 750)
-    for x in (-DUMMY_X, DUMMY_X):
-        via1(x, Y_ROW2 + side * 750)
 
-# MID SUBSTRATE TAP AND LATCH NMOS
-# AVSS | XMR1 (DIP) | OUTP | XMN1 (OUTN) | AVSS | XMN2 (OUTP) | OUTN | XMR2 (DIN) | AVSS
-Y_MID = far_high + 600
-mid_low, mid_high = tap_rail(-DUMMY_X - 205, DUMMY_X + 205, Y_MID, well=False)
+# PRECHARGE (XMPC1, XMPC2), EACH IN ITS OWN WELL BETWEEN THE TAIL AND THE SPINE: AVDD | XMPC2 |
+# DIN on the right, mirrored; the drain region's met1 lies against the spine, the gate sits on the
+# tail's CLK_I track and the well's tap reaches AVDD on met2 over the spine
+precharge_drain = SPINE_X - 265
+precharge_top = clock_y + 385 + 1000
+avdd_y = precharge_top + 300 + 205  # centre of each precharge well's tap, over the gate to keep the well 0.34 um from the tail
+precharges = []
 for side in (-1, 1):
-    wire(side * DUMMY_X, rail_low, mid_high)  # AVSS pillar through the dummies
-Y_LATCH = Y_MID + 410 + 270 + 1100
-latch = Row(Y_LATCH, [(300, 2200), (150, 1000), (150, 1000), (300, 2200)])
-for n in (0, 2, 4):
-    latch.strap(n, mid_low, mid_high)
-pads = {n: latch.gate_pad(n, True) for n in range(4)}
-pad_y = pads[0][1]
-for side, n in ((-1, 0), (1, 3)):  # release gates to DIP and DIN
-    x, y = pads[n]
-    via1(x, y)
-    track(side * SPINE_X, x, y)
-    via1(side * SPINE_X, y)
+    left = -precharge_drain - 170 if side < 0 else precharge_drain - 490 - 170
+    device = Row(precharge_top - 500, [(150, 1000)], pmos=True, left=left)
+    precharges.append(device)
+    gate_x, gate_y = device.gate_pad(0, above=False)
+    via1(gate_x, gate_y)
+    drain, source = (0, 1) if side < 0 else (1, 0)
+    box("met1", side * SPINE_X, device.met1[drain][0], device.regions[drain], device.met1[drain][1])
+    tap_rail(gate_x - 250, gate_x + 250, avdd_y - 205, well=True)
+    device.strap(source, avdd_y, avdd_y)
+    box("met1", min(gate_x, device.regions[source]) - 115, avdd_y - 115, max(gate_x, device.regions[source]) + 115, avdd_y + 115)
+    via1(gate_x, avdd_y)
+track(-precharges[1].gate_x[0] - 160, precharges[1].gate_x[0] + 160, clock_y)
+label("met2", "CLK_I", 0, clock_y)
+
+# NEUTRALISATION CAPACITORS (XMN1 on INP and DIN, right; XMN2 on INN and DIP, left): bottom plate
+# on met3 to the spine through a via stack below the plate, top plate on met4 to the input pillar
+stack_y = CROSS_Y - 250
+capm_low = stack_y + 250
+for side in (-1, 1):
+    def x_at(u):
+        return side * (CAPM_X + u)
+
+    box("capm", x_at(0), capm_low, x_at(CAPM), capm_low + CAPM)
+    box("met3", x_at(-140), stack_y - 165, x_at(CAPM + 140), capm_low + CAPM + 140)
+    box("met4", x_at(0), capm_low, x_at(CAPM), capm_low + CAPM)
+    for u in cuts(200, 200, 140, CAPM - 140):
+        for y in cuts(200, 200, capm_low + 140, capm_low + CAPM - 140):
+            cut("via3", x_at(u), y, 200)
+    via2(x_at(25), stack_y)
+    via1(x_at(25), stack_y)
+    box("met1", side * SPINE_X, stack_y - 160, x_at(25), stack_y + 160)
+    middle = capm_low + CAPM // 2
+    via3(side * INPUT_X, middle)
+    box("met4", side * INPUT_X, middle - 200, x_at(0), middle + 200)
+
+# MID SUBSTRATE TAP AND LATCH NMOS, its release gates over the pair's row 2 drains
+# AVSS | XMR2 (DIN) | OUTN | XMN2 (OUTP) | AVSS | XMN1 (OUTN) | OUTP | XMR1 (DIP) | AVSS
+RISER = 170  # met1 from each row 2 drain straight up to its release gate
+Y_MID = far_high + TAP_GAP - 90  # the far bus as far from this tap's met1 as the other is from the bottom one
+risers = [row2.regions[0], row2.regions[2]]  # DIN, DIP
+mid_low, mid_high = tap_rail(-DUMMY_X - 205, DUMMY_X + 205, Y_MID, well=False,
+                             openings=[(x - RISER // 2 - 140, x + RISER // 2 + 140) for x in risers])
+release_y = Y_MID + 410 + 235 + 85  # the release gates' contacts, below the latch, 0.235 um from the tap (licon.9)
+latch = Row(release_y + 385 + 1100, [(300, 2200), (150, 1000), (150, 1000), (300, 2200)])
+Y_LATCH = latch.y
+latch.strap(2, mid_low, mid_high)
+# AVSS met2 and met3 over both taps, between the input pillars' ends and the rest
+for y, away in (((rail_low + rail_high) // 2, -150), ((mid_low + mid_high) // 2, 150)):
+    track(-DUMMY_X, DUMMY_X, y)
+    box("met3", -DUMMY_X - 165, y + away - 150, DUMMY_X + 165, y + away + 150)  # 0.3 um from the pillars' ends
+    for side in (-1, 1):
+        via1(side * AVSS_X, y)
+        via2(side * DUMMY_X, y + away)
+for side in (-1, 1):
+    n = 0 if side < 0 else 4
+    wire(side * AVSS_X, rail_low, latch.met1[n][1])  # AVSS pillar through the dummies, up to the latch's outer sources
+    box("met1", side * (AVSS_X + 115), latch.met1[n][0], latch.regions[n], latch.met1[n][1])
+for side, n, region in ((-1, 0, 0), (1, 3, 2)):  # DIN and DIP
+    x = latch.gate_x[n]
+    pad_x = x + side * 150  # away from the output region beside the gate
+    box("poly", x - 150, release_y, x + 150, latch.bottom)
+    poly_contact(pad_x, release_y)
+    riser = row2.regions[region]
+    box("met1", min(pad_x - 145, riser - RISER // 2), release_y - 160, max(pad_x + 145, riser + RISER // 2), release_y + 160)
+    wire(riser, riser_y - 160, release_y + 160, width=RISER)
+pads = {n: latch.gate_pad(n, True) for n in (1, 2)}
+pad_y = pads[1][1]
 
 # LATCH PMOS
-# OUTP | XMP1 (OUTN) | VL | XMTL (CLKB_I) | AVDD | XMTL | VL | XMP2 (OUTP) | OUTN
+# OUTN | XMP2 (OUTP) | VL | XMTL (CLKB_I) | AVDD | XMTL | VL | XMP1 (OUTN) | OUTP
 track_a, track_b = pad_y + 600, pad_y + 1200
 Y_PMOS = track_b + 600 + 300 + 1000
 pmos = Row(Y_PMOS, [(350, 2000), (150, 2000), (150, 2000), (350, 2000)], pmos=True)
@@ -303,7 +396,7 @@ label("met1", "CLKB_I", 0, clockb_y)
 
 # cross-coupled gates: OUTP on track a (XMN2 and XMP2), OUTN on track b (XMN1 and XMP1), the
 # near and far tracks each joining one short and one long stub
-for side, y, n_gate, p_gate in ((-1, track_a, 2, 3), (1, track_b, 1, 0)):
+for side, y, n_gate, p_gate in ((1, track_a, 1, 0), (-1, track_b, 2, 3)):
     xs = [pads[n_gate][0], ppads[p_gate][0]]
     wire(xs[0], pad_y - 175, y)
     wire(xs[1], y, ppads[p_gate][1] + 175)
@@ -316,48 +409,28 @@ for side, y, n_gate, p_gate in ((-1, track_a, 2, 3), (1, track_b, 1, 0)):
 track(pmos.regions[1] - 160, pmos.regions[3] + 160, Y_PMOS + 400)
 for n in (1, 3):
     via1(pmos.regions[n], Y_PMOS + 400)
-for name, side, n_region, p_region in (("OUTP", -1, 1, 0), ("OUTN", 1, 3, 4)):
+for name, side, n_region, p_region in (("OUTP", 1, 3, 4), ("OUTN", -1, 1, 0)):
     for row, n, y in ((latch, n_region, Y_LATCH), (pmos, p_region, Y_PMOS - 400)):
         x = row.regions[n]
         track(side * OUTPUT_X, x, y)
         via1(x, y)
         via2(side * OUTPUT_X, y)
-    pillar(side * OUTPUT_X, Y_LATCH - 165, Y_PMOS - 400 + 165)
+    box("met3", side * OUTPUT_X - OUTPUT_WIDTH // 2, Y_LATCH - 165, side * OUTPUT_X + OUTPUT_WIDTH // 2, Y_PMOS - 400 + 165)
     label("met3", name, side * OUTPUT_X, (track_a + track_b) // 2)
 
-# PRECHARGE: DIP | XMPC1 | AVDD | XMPC2 | DIN, CLK_I bar above
-Y_PRECHARGE = pmos.top + 500 + 500
-precharge = Row(Y_PRECHARGE, [(150, 1000), (150, 1000)], pmos=True)
-clock_high = precharge.top + 385
-box("poly", -625, precharge.top + 130, 625, clock_high + 165)
-for side in (-1, 1):
-    poly_contact(side * 490, clock_high)
-    via1(side * 490, clock_high)
-track(-CLOCK_X, CLOCK_X, clock_high)
-# CLK_I reaches the precharge around the pair, never over the input buses: a few hundredths of a
-# femtofarad more from CLK_I to one input than to the other moves the threshold by a millivolt.
-for side in (-1, 1):
-    for y in (clock_low, clock_high):
-        via2(side * CLOCK_X, y)
-    pillar(side * CLOCK_X, clock_low - 165, clock_high + 165)
-label("met3", "CLK_I", -CLOCK_X, Y_TAIL)
-for side, n in ((-1, 0), (1, 2)):
-    x = precharge.regions[n]
-    track(side * SPINE_X, x, Y_PRECHARGE)
-    via1(x, Y_PRECHARGE)
-    via1(side * SPINE_X, Y_PRECHARGE)
-
-top_low, top_high = tap_rail(-2000, 2000, clock_high + 165 + 400, well=True)
-wire(0, pmos.met1[2][0], top_high)  # AVDD from the latch tail and the precharge
-
-# TRIM BANKS, MIRRORED: 15 units of 0.42 x UNIT on four poly columns from one gate bar; strips
-# outward from the bar: bit 3 (two of 4 units), bit 2 (4 units), then bit 1 (2 units) and bit 0
-# (1 unit) on one strip, split under the third column. u runs inward from the bank's outer edge.
-UNIT = 270  # trim unit's gate length
+# TRIM BANKS, MIRRORED: 15 units of 0.42 x UNIT on two poly columns from one gate bar, eight
+# strips of two units down from the bar: bit 3 on four, bit 2 on two, bit 1, then bit 0 alone,
+# its strip split before the second column. Two long columns carry less field poly than four
+# short ones. u runs inward from the bank's outer edge.
+UNIT = 230  # trim unit's gate length
 HALF = UNIT // 2
-COLUMNS = [REGION + HALF + (REGION + UNIT) * n for n in range(4)]
-STRIPS = [[(3, 0, 3)], [(3, 0, 3)], [(2, 0, 3)], [(1, 0, 1), (0, 3, 3)]]  # (bit, first column, last column)
-bank_top = Y_TAIL + 2100
+COLUMNS = [REGION + HALF + (REGION + UNIT) * n for n in range(2)]
+LAST = len(COLUMNS) - 1
+STRIPS = [(3, LAST)] * 4 + [(2, LAST)] * 2 + [(1, LAST), (0, 0)]  # (bit, last column)
+PITCH = 420 + 270
+contact = COLUMNS[LAST] + HALF + REGION + 75 + 165
+BANK_X = SPINE_X + 100 + contact  # outer edge of each bank's diffusion, its gate contact at the spine's edge
+bank_top = drain_y - 295  # the gate bar's contact level with row 1's drain track
 for side, prefix in ((-1, "BP"), (1, "BN")):
     def x_at(u):
         return side * (BANK_X - u)
@@ -365,45 +438,46 @@ for side, prefix in ((-1, "BP"), (1, "BN")):
     def bar(u1, u2, y1, y2):
         box("met1", x_at(u1), y1, x_at(u2), y2)
 
-    top = bank_top
-    for segments in STRIPS:
+    middles = {}
+    for index, (bit, last) in enumerate(STRIPS):
+        top = bank_top - PITCH * index
         bottom, middle = top - 420, top - 210
-        for bit, first, last in segments:
-            # a split end keeps 0.265 um of diffusion beyond its gate and 0.075 um from the next column
-            start = 0 if first == 0 else COLUMNS[first] - HALF - 265
-            end = COLUMNS[last] + HALF + (REGION if last == 3 else 265)
-            box("diff", x_at(start), bottom, x_at(end), top)
-            grow("nsdm", x_at(start), bottom, x_at(end), top, 125)
-            contacts = [REGION // 2 if first == 0 else COLUMNS[first] - HALF - 140]
-            contacts += [COLUMNS[n] + HALF + REGION // 2 for n in range(first, last)]
-            contacts += [COLUMNS[last] + HALF + (REGION // 2 if last == 3 else 140)]
-            for u in contacts:
-                cut("licon", x_at(u), middle, 170)
-                box("li", x_at(u) - 85, middle - 165, x_at(u) + 85, middle + 165)
-                cut("mcon", x_at(u), middle, 170)
-            if first == 0:
-                bar(-300, contacts[-1] + 145, middle - 115, middle + 115)
-                label("met1", f"{prefix}{bit}", x_at(-200), middle)
-            else:  # leaves under its strip
-                bar(contacts[0] - 145, contacts[-1] + 145, middle - 115, middle + 115)
-                bar(contacts[-1] - 115, contacts[-1] + 115, bottom - 530, middle)
-                bar(-300, contacts[-1] + 115, bottom - 530, bottom - 300)
-                label("met1", f"{prefix}{bit}", x_at(-200), bottom - 415)
-        top = bottom - 270
-    bar(-300, -70, bank_top - 210 - 690, bank_top - 210)  # the two bit 3 strips
-    lowest = top + 270 - 420
+        # a split end keeps 0.265 um of diffusion beyond its gate and 0.075 um from the next column
+        end = COLUMNS[last] + HALF + (REGION if last == LAST else 265)
+        box("diff", x_at(0), bottom, x_at(end), top)
+        grow("nsdm", x_at(0), bottom, x_at(end), top, 125)
+        contacts = [REGION // 2] + [COLUMNS[n] + HALF + REGION // 2 for n in range(last)]
+        contacts += [COLUMNS[last] + HALF + (REGION // 2 if last == LAST else 140)]
+        for u in contacts:
+            cut("licon", x_at(u), middle, 170)
+            box("li", x_at(u) - 85, middle - 165, x_at(u) + 85, middle + 165)
+            cut("mcon", x_at(u), middle, 170)
+        bar(-300, contacts[-1] + 145, middle - 115, middle + 115)
+        if bit not in middles:
+            label("met1", f"{prefix}{bit}", x_at(-200), middle)
+        middles.setdefault(bit, []).append(middle)
+    for ys in middles.values():  # the strips of one bit
+        bar(-300, -70, min(ys), max(ys))
+    lowest = bank_top - PITCH * (len(STRIPS) - 1) - 420
     for u in COLUMNS:
         box("poly", x_at(u - HALF), lowest - 130, x_at(u + HALF), bank_top + 300)
-    contact = COLUMNS[3] + HALF + REGION + 75 + 165
     box("poly", x_at(COLUMNS[0] - HALF), bank_top + 130, x_at(contact), bank_top + 300)
     poly_contact(x_at(contact), bank_top + 295)
     box("met1", x_at(contact - 145), bank_top + 135, side * SPINE_X, bank_top + 455)
 
-# SPINES (met1) for DIP and DIN, from row 1 up to the precharge
+# SPINES (met1) for DIP and DIN, from row 1's drains up to row 2's tracks, both alike
 for side in (-1, 1):
-    wire(side * SPINE_X, Y_ROW1 - 160, Y_PRECHARGE + 160, width=300)
+    wire(side * SPINE_X, drain_y - 160, CROSS_Y + 250 + 160, width=300)
 
-# AVDD, AVSS
+# AVDD, AVSS: the precharge wells' taps reach the n-well tap over the outer edge
+AVDD_X = BANK_X + 600
+top_low, top_high = tap_rail(-2000, 2000, pmos.top + 400, well=True)
+wire(0, pmos.met1[2][0], top_high)  # AVDD from the latch tail
+box("met1", -AVDD_X - 115, top_low, AVDD_X + 115, top_high)
+for side, device in zip((-1, 1), precharges):
+    track(device.gate_x[0], side * AVDD_X, avdd_y)
+    via1(side * AVDD_X, avdd_y)
+    wire(side * AVDD_X, avdd_y - 160, top_high)
 label("met1", "AVSS", 0, (rail_low + rail_high) // 2)
 label("met1", "AVDD", 0, (top_low + top_high) // 2)
 
@@ -413,7 +487,9 @@ for name, gap in (("nsdm", 380), ("psdm", 380), ("npc", 270)):
     if name == "nsdm":
         merged -= grown["psdm"].merged()
     core.shapes(layout.layer(*LAYERS[name])).insert(merged)
-core.shapes(layout.layer(*LAYERS["nwell"])).insert(grown["nwell"].bbox())  # one well for the PMOS and its tap
+wells = grown["nwell"].merged()
+for cluster in wells.sized(640).merged().each():  # one well for each group closer than the well spacing
+    core.shapes(layout.layer(*LAYERS["nwell"])).insert(wells.interacting(db.Region(cluster)).bbox())
 
 target = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds")
 target.parent.mkdir(parents=True, exist_ok=True)
