@@ -6,7 +6,7 @@ XM2 DIN INN CS AVSS sky130_fd_pr__nfet_01v8 w=7 l=0.43 nf=2 ad=1.015 as=2.03 pd=
 * neutralisation
 * Each capacitor couples an input to the opposite integration node, so the Di swing reaches both
 * inputs alike and the pair's gate-drain feedback no longer eats the input difference.
-XMN1 INP DIN sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 $ 1.15 um: kept difference 0.92 at ff, memory 0.15 mV at tt on the extracted core
+XMN1 INP DIN sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 $ 1.15 um: kept difference 0.92 at ff on the extracted core; a larger one raises the decision memory
 XMN2 INN DIP sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 $ mirror of XMN1
 
 * clocked tail and precharge

@@ -1,8 +1,8 @@
 # Lahtr design notes
 
 Each design failure met, as symptom, cause and fix. Figures are from the schematic with estimated
-wire loads, unless a note says otherwise (note 18 is on the drawn and extracted core); each names
-the run that gave it.
+wire loads, unless a note says otherwise (notes 18 and 20 are on the drawn and extracted core);
+each names the run that gave it.
 Runs named `signoff sim ... BENCH --corner C` were made from the project's root.
 
 ## 1. Input pair in a model bin with non-physical parameters
@@ -260,22 +260,31 @@ Runs named `signoff sim ... BENCH --corner C` were made from the project's root.
 ## 18. The drawn core: offset from its own wiring, and the integration nodes' capacitance
 
 The core is drawn by layout/core.py (`make layout`, build/layout/core.gds; picture below, made by
-tools/plot_layout.py through `make layout-plot`). It is 14.6 x 25.7 um. From the bottom: a
+tools/plot_layout.py through `make layout-plot`). It is 10.4 x 23.1 um. From the bottom: a
 substrate tap, input pair row 1, the tail, pair row 2, a substrate tap, the latch NMOS row, the
-latch PMOS row, the precharge row and the n-well tap; the trim banks stand at the sides of the
-pair, mirrored about the axis.
+latch PMOS row and the n-well tap. The first drawing (14.6 x 25.7 um) had the neutralisation
+devices in the pair's rows and the precharge in a row of its own above the latch; note 20 has
+what the second drawing changed and why.
 
-- The pair and the neutralisation devices share two rows: row 1 is DIP, XMN2, DIP, XM1, CS, XM2,
-  DIN, XMN1, DIN and row 2 is its mirror image, so XM1 and XM2 form a 2 x 2 common centroid and
-  each neutralisation device shares a drain with the pair finger beside it. A shorted dummy
-  island (gate, source and drain on AVSS) closes each end of both rows.
+- XM1 and XM2 form a 2 x 2 common centroid in two rows: row 1 is DIP, XM1, CS, XM2, DIN and row 2
+  is its mirror image. A shorted dummy island (gate, source and drain on AVSS) closes each end of
+  both rows. The AVSS pillar runs through the dummies' inner regions, and their outer regions are
+  tied through li alone.
 - Row 1's gates are contacted below it and row 2's above it. Each input has one bus near its row
   and one far from it (INN near row 1, INP near row 2), every bus runs from its input's met3
-  pillar to the outermost gate across the axis, and both pillars have the same length.
-- DIP and DIN reach met1 spines at the sides: row 1 on one track split at the axis, row 2 on two
-  tracks that cross the axis between AVSS shields, so that each sees the other, one shield and
-  the same row below. The integration nodes' regions carry met1 only under their vias.
-- CLK_I reaches the tail and the precharge through met3 pillars outside the trim banks.
+  pillar to the outermost gate across the axis, every gate stub is as long as the far one, and
+  both pillars have the same length. INN's pillar stands on DIP's side and INP's on DIN's side.
+  AVSS met2 lies between each row and its near bus, and AVSS met2 and met3 cover both substrate
+  taps beyond the pillars' ends.
+- Each integration node has a met1 spine beside the pair, from the top of row 1 to the lower part
+  of row 2. Row 1's drain joins it straight out and row 2's drain through a track that crosses
+  the axis. From the top of row 2's drain a met1 riser climbs straight to the node's release gate,
+  since the latch is mirrored so that XMR1 stands over DIP's drain. The drain's li carries the
+  node between the track and the riser.
+- The precharge devices sit in n-wells of their own between the tail and the spines, each drain
+  against its spine and each gate on the tail's CLK_I track, which is all of CLK_I. Outside each
+  spine the trim bank stands at row 1 and the neutralisation capacitor at row 2. Each bank has its
+  15 units on two poly columns over eight strips, with one gate bar contacted at the spine.
 
 ![The drawn core](core_layout.png)
 
@@ -290,33 +299,37 @@ pair, mirrored about the axis.
   the integration starts, so the threshold moves by about 30 mV per femtofarad of unequal CLK_I
   coupling. Without the shields beside row 2's tracks the threshold was +0.49 mV.
 - Fix: the tail moved between the rows, the CLK_I pillars moved outside the banks, and the
-  shields went in beside row 2's tracks. The threshold is now +0.25 mV at tt, +0.37 mV at ss and
+  shields went in beside row 2's tracks. The threshold was then +0.25 mV at tt, +0.37 mV at ss and
   +0.18 mV at ff on the extracted core (`signoff run signoff/core.toml`), against +0.18, +0.14 and
-  +0.18 mV on the schematic. CLK_I still reaches INN with 0.331 fF and INP with 0.319 fF.
+  +0.18 mV on the schematic, and CLK_I still reached INN with 0.331 fF and INP with 0.319 fF. The
+  second drawing couples CLK_I and CS alike to both inputs (note 20); its threshold is +0.25 mV at
+  tt, +0.21 mV at ss and +0.18 mV at ff (same command).
 
 The wiring capacitance of each net, summed over the extraction's capacitors (build/extracted/
-core.spice from `signoff extract signoff/core.toml core`), against the estimated loads that the
-schematic carried until the core was drawn:
+core.spice from `signoff extract signoff/core.toml core`), for the first drawing as it stood with
+0.42 x 0.27 um trim units and for the second, against the estimated loads that the schematic
+carried until the core was drawn:
 
-| net | extracted wiring | of which to AVSS | estimate removed |
-|---|---|---|---|
-| DIP | 8.24 fF | 5.14 fF | 2.0 fF (Cw_dip) |
-| DIN | 8.25 fF | 5.13 fF | 2.0 fF (Cw_din) |
-| INP | 5.54 fF | 2.57 fF | none in the core (lahtr's decks and the divider's assumption of 18 fF hold it) |
-| INN | 5.51 fF | 2.44 fF | as INP |
-| CS | 4.16 fF | 2.36 fF | 1.0 fF (Cw_cs) |
-| VL | 1.51 fF | 0.01 fF | 1.0 fF (Cw_vl) |
-| OUTP, OUTN | 2.96, 2.94 fF | 0.89, 0.88 fF | none |
-| CLK_I | 8.03 fF | 4.94 fF | (3 fF in the noise deck's estimate) |
+| net | first drawing | second drawing | of which to AVSS (second) | estimate removed |
+|---|---|---|---|---|
+| DIP | 8.65 fF | 5.76 fF | 3.15 fF | 2.0 fF (Cw_dip) |
+| DIN | 8.67 fF | 5.75 fF | 3.12 fF | 2.0 fF (Cw_din) |
+| INP | 5.57 fF | 5.14 fF | 2.80 fF | none in the core (lahtr's decks and the divider's assumption of 18 fF hold it) |
+| INN | 5.54 fF | 5.14 fF | 2.78 fF | as INP |
+| CS | 4.17 fF | 4.52 fF | 2.63 fF | 1.0 fF (Cw_cs) |
+| VL | 1.51 fF | 1.57 fF | 0.05 fF | 1.0 fF (Cw_vl) |
+| OUTP, OUTN | 2.96, 2.94 fF | 2.87, 2.89 fF | 1.07, 1.06 fF | none |
+| CLK_I | 8.07 fF | 2.34 fF | 1.07 fF | (3 fF in the noise deck's estimate) |
 
-Beside AVSS, DIP's largest couplings are to CLK_I (0.47 fF), DIN (0.45 fF), INP (0.44 fF), CS
-(0.40 fF) and INN (0.35 fF). The spines (about 19 um of met1 each, from row 1 to the precharge),
-the poly of the trim banks and the tracks to the spines make most of the rest.
+Beside AVSS, DIP's largest couplings in the second drawing are to INN (0.54 fF, most of it the
+pillar and the capacitor's plate beside the spine), AVDD (0.48 fF, the precharge well), CS
+(0.43 fF), INP (0.32 fF) and DIN (0.28 fF). The trim bank's poly, row 2's drain with its track
+across the axis, the riser and the capacitor's bottom plate make most of the rest.
 
-- Symptom: on the extracted core the trim step is 1.16 mV and the trim range 17.1 mV at tt
-  (`signoff sim signoff/lahtr.toml trimdac --corner tt`), against limits of 1.5-2.5 mV and 25 mV.
-  The clock to out delay of the core is 0.97, 1.17 and 0.88 ns at tt, ss and ff (limit 1.5 ns),
-  against 0.78, 0.91 and 0.73 ns on the schematic.
+- Symptom: on the extracted first drawing the trim step was 1.16 mV and the trim range 17.1 mV at
+  tt (`signoff sim signoff/lahtr.toml trimdac --corner tt`), against limits of 1.5-2.5 mV and
+  25 mV. The clock to out delay of the core was 0.97, 1.17 and 0.88 ns at tt, ss and ff (limit
+  1.5 ns), against 0.78, 0.91 and 0.73 ns on the schematic.
 - Cause, in three parts, each measured at tt with benches/trimdac.py run by hand on copies of that
   run's cells file:
   - The schematic already misses the range: with no wire loads it gives a step of 1.60 mV and a
@@ -333,10 +346,9 @@ the poly of the trim banks and the tracks to the spines make most of the rest.
     the step is 1.59 mV and the range 23.4 mV, as on the schematic. So the 8.2 fF on each
     integration node cost about a fifth of the step. The pair's drain regions were narrowed from
     0.40 to 0.34 um on the way (5.27 to 4.50 um2 of diffusion on DIP).
-- Open (pending trim_step and trim_range). Shorter spines (the latch and the precharge nearer to
-  the pair) and a denser trim bank would take perhaps 1-2 fF off each integration node; the
-  range needs a change of the circuit as well, in the trim units or the capacitance they switch
-  against.
+- Fix: the trim units were lengthened to 0.42 x 0.27 um, which gave a range of 27.9 mV and a
+  mean step of 1.92 mV on the first drawing; the second drawing has 0.42 x 0.23 um units on
+  shorter integration nodes (note 20).
 
 ## 19. Trim register of the design's own transistors (R3-5)
 The kit-cell register (264 transistors, no junction areas) was replaced by 75 of the design's own
@@ -402,3 +414,91 @@ codes changing 1 ns after each fall, schematic) unless named:
   (T = 0), never both. With 0.64 the -1 step read 1.51 mV and with 0.72 1.74 mV. With 0.70 the
   first steps (+1/-1, trimdac at each corner) are 1.670/1.647 mV at tt, 1.389/1.366 at ss,
   1.998/2.022 at ff, 2.092/2.116 at sf and 1.295/1.272 at fs.
+
+## 20. The second drawing: capacitors for the neutralisation, short integration nodes
+
+With the first drawing extracted, the whole detector missed the row input_kick at ff and stood
+outside several of its margins. Every figure here is from the extracted core, by `signoff sim signoff/lahtr.toml
+BENCH --corner C` (the trim bench with `--samples 4`), unless it names another run.
+
+- Symptom: 218.9 uW at tt against 179.5 uW on the schematic, a decision memory of 0.41-0.51 mV at
+  tt, an input difference kept 300 ps into the integration of 0.86 at tt and 0.896 at ff (the row
+  input_kick needs 0.9 at every corner), and clock to flag in 1.12 ns at tt and 1.37 ns at ss.
+- Cause:
+  - The MOS neutralisation devices: their channel forms once the far integration node has fallen
+    below INP - Vth after each decision, so its charge is swung every cycle, and their junctions
+    load DIP and DIN (Magic also hands the first of them the node's whole diffusion, note 18).
+  - Each integration node carried 8.6 fF of wiring and CLK_I 8.1 fF (table in note 18). Both
+    spines ran 19 um, from row 1 to the precharge row above the latch, and CLK_I reached the
+    precharge through pillars around the banks.
+  - OUTP and OUTN coupled 0.025 and 0.017 fF to INN but 0.001-0.002 fF to INP, so each decision's
+    output swing kicked one input. Magic couples two lines on one plane however far apart when
+    nothing on that plane lies between them, and the outputs' met3 pillars saw the top of an input
+    pillar. An early state of the second drawing had the same couplings, and a copy of it without
+    the input pillars had none. In that state row 1's near bus also saw CLK_I's track across the
+    row, as in the first drawing, where INN had 0.012 fF more of CLK_I than INP.
+  - The wiring added same-side coupling (INP-DIP 0.46 fF against INP-DIN 0.35 fF) that the
+    neutralisation had to cancel as well.
+- Fix:
+  - XMN1 and XMN2 are the kit's MIM capacitors (sky130_fd_pr__cap_mim_m3_1), top plate on the
+    input and bottom plate on the opposite integration node, drawn outside the spines beside row 2
+    with each bottom plate 1.2 um clear of the input pillars (capm.2b). The input pillars swapped
+    sides, so the pillar beside each spine is the opposite input and its coupling adds to the
+    neutralisation.
+  - The latch was mirrored so that each release gate stands over its node's drain in row 2, and
+    the spines now run only from row 1 to row 2 (5 um). The precharge devices moved into wells of
+    their own between the tail and the spines, on the tail's CLK_I track. Each trim bank has two
+    long poly columns instead of four short ones, and the AVSS pillar moved from beside the spines
+    to the dummies' inner regions.
+  - AVSS met2 between each pair row and its near bus, and AVSS met2 and met3 over both substrate
+    taps, end the long couplings on one plane. Every gate stub is as long as the far one.
+  - The trim units are 0.42 x 0.23 um (circuits/trim_array.spice and UNIT in layout/core.py).
+
+| figure | first drawing | second drawing | bench |
+|---|---|---|---|
+| power at tt | 218.9 uW | 185.5 uW | power |
+| decision memory at tt, 4 samples | 0.41-0.51 mV | 0.15-0.16 mV | trim |
+| residual after trim at tt, 4 samples | 0.26-0.52 mV | 0.15-0.73 mV | trim |
+| kept difference at tt, ss, ff | 0.86, 0.93, 0.896 | 1.07, 1.16, 0.92 | delay |
+| kept difference at sf, fs | not run | 1.07, 0.96 | delay |
+| clock to flag at tt, ss, ff | 1.12, 1.37, 1.01 ns | 1.10, 1.31, 0.96 ns | delay |
+| clock to flag at sf, fs | not run, 1.24 ns | 1.14, 1.20 ns | delay |
+| trim range and mean step at tt | 27.9, 1.92 mV | 28.0, 1.95 mV | trimdac |
+| first steps (+1, -1) at tt | 1.74, 1.96 mV | 1.78, 1.78 mV | trimdac |
+
+On the core alone (`signoff run signoff/core.toml`) clock to out is 0.95, 1.09 and 0.87 ns at tt,
+ss and ff and the area 240 um2 (375 um2 before). The couplings that the first drawing had unequal
+are now, in fF:
+
+| pair of couplings | first drawing | second drawing |
+|---|---|---|
+| OUTP to INP, INN | 0.001, 0.025 | 0.000, 0.001 |
+| OUTN to INP, INN | 0.002, 0.017 | 0.000, 0.001 |
+| OUTP to DIP, DIN | 0.189, 0.179 | 0.029, 0.026 |
+| OUTN to DIP, DIN | 0.137, 0.164 | 0.022, 0.029 |
+| CLK_I to INP, INN | 0.320, 0.332 | 0.144, 0.144 |
+| CS to INP, INN | 0.298, 0.300 | 0.254, 0.254 |
+
+The capacitor's side was chosen by the kept difference, which is lowest at ff and must stay
+above 0.9 there, and by the memory, which rises with the capacitor:
+
+| side | kept difference at tt, ss, ff | memory at tt, 4 samples |
+|---|---|---|
+| 1.00 um | 0.982, 1.056, 0.856 | 0.09-0.10 mV |
+| 1.10 um | 1.036, 1.121, 0.898 | 0.12-0.14 mV |
+| 1.15 um | 1.065, 1.156, 0.920 | 0.15-0.16 mV |
+| 1.22 um | 1.108, 1.207, 0.953 | 0.16-0.20 mV |
+
+1.15 um was kept. At tt the kept difference is then above 1.05, the value we aimed at, because
+the spread over the corners is wider than the capacitor's own 11 %.
+
+- Most of the memory comes from the capacitor itself. With every wiring capacitor removed from
+  the core in copies of the trim run's cells files (benches/trim.py run by hand on samples 1-3),
+  it was still 0.12-0.13 mV at 1.15 um. The MOS device that it replaced gave 0.02 mV on the
+  schematic (note 14); we have not measured why the two differ.
+- INP-DIP (0.325 fF) and INN-DIN (0.353 fF) still differ, from the near and far buses above
+  row 2; set equal by hand in the same copies they took the memory down by 0.017 mV. The memory
+  at ss is 0.32-0.34 mV (same bench at ss).
+- The decision bench (benches/decision.py) imported the bisection that note 17's interpolation had
+  replaced, so core_decision could not run. It now carries its own bisection from above, with the
+  same bracket and resolution (0.05 mV).
