@@ -465,6 +465,7 @@ BENCH --corner C` (the trim bench with `--samples 4`), unless it names another r
 | clock to flag at sf, fs | not run, 1.24 ns | 1.14, 1.20 ns | delay |
 | trim range and mean step at tt | 27.9, 1.92 mV | 28.0, 1.95 mV | trimdac |
 | first steps (+1, -1) at tt | 1.74, 1.96 mV | 1.78, 1.78 mV | trimdac |
+| first steps (+1, -1) at ff, sf (105 C) | not run | 2.12, 2.16 and 2.29, 2.36 mV | trimdac |
 
 On the core alone (`signoff run signoff/core.toml`) clock to out is 0.95, 1.09 and 0.87 ns at tt,
 ss and ff and the area 240 um2 (375 um2 before). The couplings that the first drawing had unequal
