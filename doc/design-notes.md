@@ -209,7 +209,8 @@ Runs named `signoff sim ... BENCH --corner C` were made from the project's root.
   phase's (tau_reset_ns) stayed at 0.97 ns. A MIM capacitor of 1.07 um square gave the same
   neutralisation (kept 0.95 at 1.0 um, 1.09 at 1.2 um) and a tau_ns of 1.29 ns with the same flag
   delay (5.31 ns at tt), but it follows the MIM's own corner (11 % high or low) rather than the
-  pair's overlap; the MOS device was kept.
+  pair's overlap. The MOS device was kept at first; on the drawn core its channel and junction cost
+  about 22 uW and the MIM took its place (note 20).
 
 ## 14. Decision memory at ss: the rest of the cause
 - Symptom: memory_mv -0.61 mV at ss with no mismatch (threshold from above minus from below, a
@@ -427,40 +428,6 @@ codes changing 1 ns after each fall, schematic) unless named:
   first steps (+1/-1, trimdac at each corner) are 1.670/1.647 mV at tt, 1.389/1.366 at ss,
   1.998/2.022 at ff, 2.092/2.116 at sf and 1.295/1.272 at fs.
 
-## 21. Offset ranked by device group: the latch over its budget
-- Symptom: with each group's mismatch alone on the nominal netlist (`make offset-ranking`,
-  schematic, 48 samples at tt), the latch referred line is 2.91 mV (latch PMOS 2.59, release
-  devices 1.32, latch NMOS 0.15 mV) against its 1.5 mV budget; the input pair is 2.80 mV (budget
-  3.2) and the divider units 1.73 mV (budget 1.8). The offset sigma with every draw, 4.71 mV,
-  meets the 8 mV row and the 5 mV stretch row.
-- Cause, in part: the latch PMOS pair (2 x 0.35, about 7.0 mV sigma each, 9.9 mV for their
-  difference) reaches the input divided by about 3.8, and the release pair (about 8.2 mV for
-  their difference) by about 6.2, where the budget assumed a first-stage gain of 6 or more for the
-  whole latch (note 5).
-- Fix: open. The method was checked first: every draw at once on the nominal netlist gives
-  +2.664 mV for seed 1, the mismatch netlist itself +2.680 mV (CI's trim sample 1: +2.68 mV).
-
-## 22. The inputs' common-mode dip: three attempts
-- Symptom: the delay bench's cm_dip_mv, the largest fall of INP or INN within 1 ns of the clock
-  edge, is 265 mV at tt and 244 mV at ss on the schematic (`signoff sim signoff/lahtr.toml delay
-  --corner tt --schematic`, and ss), 245 and 225 mV on the extracted core, against the 20 % of the
-  pair's overdrive (about 30 mV) that the plan's budget allows. Clock to flag is met with it:
-  0.97 and 1.16 ns on the schematic, 1.12 and 1.37 ns extracted, against 1.5 ns.
-- Cause: two parts. The pair's gate charge as the tail turns on (about 170 mV, the first
-  landing's whole dip), and, since the neutralisation, the integration nodes' fall reaching both
-  inputs through the neutralisation devices as well as the pair's own overlap, as common mode.
-- Attempt 1, the neutralisation itself (note 13): the dip grew from 176 to 264 mV at tt, while
-  the input difference is now kept (diff_kept_300ps 1.06) and clock to flag fell at ss.
-- Attempt 2, a 3.9 fF MIM capacitor from CLK_I to each input, to put back the charge the tail
-  draws: 216 mV at tt and 168 mV at ss, but clock to flag at ss rose from 1.16 to 1.28 ns, and
-  the kick landing on the inputs with the edge made diff_kept_300ps read 1.76 and 2.32. Not kept.
-- Attempt 3, a smaller pair (5.6 x 0.36 um, two thirds of the gate area): 245 and 222 mV, clock
-  to flag 0.95 and 1.15 ns, at a pair offset about 22 % higher (by the offset ranking's pair
-  figure), which would leave the 5 mV stretch row of offset sigma without margin. Not kept.
-- Open (pending cm_dip_budget): the dip is common mode, arrives alike on both inputs through the
-  replica network, and its cost, a slower integration, is inside the clock-to-flag row at every
-  corner.
-
 ## 20. The second drawing: capacitors for the neutralisation, short integration nodes
 
 With the first drawing extracted, the whole detector missed the row input_kick at ff and stood
@@ -549,3 +516,37 @@ the spread over the corners is wider than the capacitor's own 11 %.
 - The decision bench (benches/decision.py) imported the bisection that note 17's interpolation had
   replaced, so core_decision could not run. It now carries its own bisection from above, with the
   same bracket and resolution (0.05 mV).
+
+## 21. Offset ranked by device group: the latch over its budget
+- Symptom: with each group's mismatch alone on the nominal netlist (`make offset-ranking`,
+  schematic, 48 samples at tt), the latch referred line is 2.91 mV (latch PMOS 2.59, release
+  devices 1.32, latch NMOS 0.15 mV) against its 1.5 mV budget; the input pair is 2.80 mV (budget
+  3.2) and the divider units 1.73 mV (budget 1.8). The offset sigma with every draw, 4.71 mV,
+  meets the 8 mV row and the 5 mV stretch row.
+- Cause, in part: the latch PMOS pair (2 x 0.35, about 7.0 mV sigma each, 9.9 mV for their
+  difference) reaches the input divided by about 3.8, and the release pair (about 8.2 mV for
+  their difference) by about 6.2, where the budget assumed a first-stage gain of 6 or more for the
+  whole latch (note 5).
+- Fix: open. The method was checked first: every draw at once on the nominal netlist gives
+  +2.664 mV for seed 1, the mismatch netlist itself +2.680 mV (CI's trim sample 1: +2.68 mV).
+
+## 22. The inputs' common-mode dip: three attempts
+- Symptom: the delay bench's cm_dip_mv, the largest fall of INP or INN within 1 ns of the clock
+  edge, is 265 mV at tt and 244 mV at ss on the schematic (`signoff sim signoff/lahtr.toml delay
+  --corner tt --schematic`, and ss), 245 and 225 mV on the extracted core, against the 20 % of the
+  pair's overdrive (about 30 mV) that the plan's budget allows. Clock to flag is met with it:
+  0.97 and 1.16 ns on the schematic, 1.12 and 1.37 ns extracted, against 1.5 ns.
+- Cause: two parts. The pair's gate charge as the tail turns on (about 170 mV, the first
+  landing's whole dip), and, since the neutralisation, the integration nodes' fall reaching both
+  inputs through the neutralisation devices as well as the pair's own overlap, as common mode.
+- Attempt 1, the neutralisation itself (note 13): the dip grew from 176 to 264 mV at tt, while
+  the input difference is now kept (diff_kept_300ps 1.06) and clock to flag fell at ss.
+- Attempt 2, a 3.9 fF MIM capacitor from CLK_I to each input, to put back the charge the tail
+  draws: 216 mV at tt and 168 mV at ss, but clock to flag at ss rose from 1.16 to 1.28 ns, and
+  the kick landing on the inputs with the edge made diff_kept_300ps read 1.76 and 2.32. Not kept.
+- Attempt 3, a smaller pair (5.6 x 0.36 um, two thirds of the gate area): 245 and 222 mV, clock
+  to flag 0.95 and 1.15 ns, at a pair offset about 22 % higher (by the offset ranking's pair
+  figure), which would leave the 5 mV stretch row of offset sigma without margin. Not kept.
+- Open (pending cm_dip_budget): the dip is common mode, arrives alike on both inputs through the
+  replica network, and its cost, a slower integration, is inside the clock-to-flag row at every
+  corner.
