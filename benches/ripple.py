@@ -44,7 +44,10 @@ def main():
                 record = fixture.run(len(SIDES))
                 wanted = [int(side > 0) for side in SIDES]
                 flags = fixture.flags(record, len(SIDES))
-                wrong[code] += sum(flags[index] != wanted[index] for index in JUDGED)
+                misses = [index + 1 for index in JUDGED if flags[index] != wanted[index]]
+                wrong[code] += len(misses)
+                if misses:
+                    figures.note(f"code {code:+d}, ripple phase {phase:g}: wrong at decisions {misses} of {SIDES}")
                 judged += len(JUDGED)
                 lead = timing.leads(record.time, record["v(clk)"], record[NODES[1]], record[NODES[0]], AVDD, wanted)
                 least = min(least, lead[list(JUDGED)].min())

@@ -22,7 +22,7 @@ from . import wave
 
 PERIOD = 4e-9
 FIRST_FALL = 0.5e-9  # the register takes the first code here
-FIRST_RISE = 2.5e-9  # a shorter first reset phase moved the next decision's threshold by 0.13 mV
+FIRST_RISE = FIRST_FALL + PERIOD / 2  # a shorter first reset phase moved the next decision's threshold by 0.13 mV
 READ_AFTER = 3.5e-9
 CODE_AFTER = 0.2e-9
 RATIO = 0.55
@@ -47,23 +47,15 @@ def rise_time(decision):
     return FIRST_RISE + PERIOD * (decision - 1)
 
 
-def clock_pwl(decisions, vdd):
-    """PWL points of the clock source: high from the operating point, falling at FIRST_FALL, then
-    rising at each decision's rise_time and falling half a period later, each edge CLOCK_EDGE long."""
-    points = [(0.0, vdd), (FIRST_FALL, vdd), (FIRST_FALL + CLOCK_EDGE, 0.0)]
-    for decision in range(1, decisions + 1):
-        rise = rise_time(decision)
-        points += [(rise, 0.0), (rise + CLOCK_EDGE, vdd), (rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + CLOCK_EDGE, 0.0)]
-    return points
-
-
 def trim_pwl(codes, bit_index, vdd):
-    """PWL points (time, volts) for one TRIM pin (0 = TRIM4 ... 4 = TRIM0) over a list of decision codes."""
+    """PWL points (time, volts) for one TRIM pin (0 = TRIM4 ... 4 = TRIM0) over a list of decision codes,
+    with points only where the pin changes."""
     levels = [bits(code)[bit_index] * vdd for code in codes]
     points = [(0.0, levels[0])]
     for decision in range(2, len(codes) + 1):
-        start = rise_time(decision - 1) + CODE_AFTER
-        points += [(start, levels[decision - 2]), (start + TRIM_EDGE, levels[decision - 1])]
+        if levels[decision - 1] != levels[decision - 2]:
+            start = rise_time(decision - 1) + CODE_AFTER
+            points += [(start, levels[decision - 2]), (start + TRIM_EDGE, levels[decision - 1])]
     return points
 
 
@@ -83,8 +75,9 @@ def rail_pwl(levels, change_after=CODE_AFTER):
     change_after the clock's rising edge of the decision before and taking RAIL_EDGE."""
     points = [(0.0, float(levels[0]))]
     for decision in range(2, len(levels) + 1):
-        start = rise_time(decision - 1) + change_after
-        points += [(start, float(levels[decision - 2])), (start + RAIL_EDGE, float(levels[decision - 1]))]
+        if levels[decision - 1] != levels[decision - 2]:
+            start = rise_time(decision - 1) + change_after
+            points += [(start, float(levels[decision - 2])), (start + RAIL_EDGE, float(levels[decision - 1]))]
     return points
 
 
@@ -119,7 +112,6 @@ class Fixture:
         self.session, self.folder, self.avdd = session, Path(folder), float(avdd)
         self.probes = list(dict.fromkeys(self.SAVED + list(probes)))
         self.codes = list(codes)
-        self.clocked = 1  # decisions the clock source is written for
         self.folder.mkdir(parents=True, exist_ok=True)
         deck = self.folder / "fixture.sp"
         deck.write_text(self._deck(Path(header), Path(netlist), Path(root), ripple, rail, vref))
@@ -148,7 +140,7 @@ class Fixture:
             "RRAIL rail_src vsense 2",
             f"VREFS vref_src 0 dc {vref:.9g}",
             "RREF vref_src vref 50",
-            f"VCLK clk_src 0 pwl({pwl_text(clock_pwl(1, vdd))})",
+            f"VCLK clk_src 0 pulse({vdd:.6g} 0 {FIRST_FALL:.3g} {CLOCK_EDGE:.3g} {CLOCK_EDGE:.3g} {PERIOD / 2 - CLOCK_EDGE:.6g} {PERIOD:.3g})",
             "RCLK clk_src clk 100",
             *trims,
             "XDUT vsense vref clk trim4 trim3 trim2 trim1 trim0 flag avdd 0 lahtr",
@@ -180,9 +172,6 @@ class Fixture:
     def run(self, decisions, step="50p", tail=READ_AFTER + 0.3e-9):
         """One transient through the given number of decisions, ending tail after the last clock edge."""
         stop = rise_time(decisions) + tail
-        if decisions != self.clocked:
-            self.session.command(f"alter @vclk[pwl] = [ {pwl_text(clock_pwl(decisions, self.avdd))} ]")
-            self.clocked = decisions
         self.session.destroy()
         self.session.tran(step, f"{stop:.6e}")
         time = self.session.vector("time")

@@ -55,6 +55,7 @@ _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulatio
                     r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
                     r"Message: .*(failed to|cannot open|mismatched)|^Too (few|many) parameters for subcircuit")
 _ALSO = re.compile(r"Timestep too small|simulation\(s\) aborted", re.I)
+LONGEST_COMMAND = 900  # characters: an alter of a PWL of 1169 came back with its last points wrong
 _SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -292,6 +293,9 @@ class Session:
             raise SimulationError(f"libngspice made a controlled exit (status {_state['exited']}); it can't run {text!r}")
         if "\n" in text:
             raise SimulationError("one command a call, without line breaks")
+        if len(text) > LONGEST_COMMAND:
+            raise SimulationError(f"a command of {len(text)} characters: ngspice garbles one past about 1000, "
+                                  f"so keep to {LONGEST_COMMAND} ({text[:60]}...)")
         self._log.write(f"# command: {text}\n")
         code, lines = self._call(text)
         bad = [line.strip() for line in lines if _ERROR.search(line) or _ALSO.search(line)]

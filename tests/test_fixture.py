@@ -106,11 +106,9 @@ def test_core_spice_is_included_only_when_the_netlist_has_no_core(tmp_path, netl
     assert str(tmp_path / "circuits" / "lahtr.spice") in deck
 
 
-def test_the_clock_falls_first_then_rises_at_each_decision():
-    from lahtr.fixture import CLOCK_EDGE, FIRST_FALL, clock_pwl
-    points = clock_pwl(2, 1.8)
-    assert points[:3] == [(0.0, 1.8), (FIRST_FALL, 1.8), (FIRST_FALL + CLOCK_EDGE, 0.0)]
-    rises = [time for (time, volts), (_, before) in zip(points[1:], points) if volts == 1.8 and before == 0.0]
-    assert rises == [rise_time(1) + CLOCK_EDGE, rise_time(2) + CLOCK_EDGE]
-    assert all(b[0] > a[0] for a, b in zip(points, points[1:]))  # time only increases
-    assert points[-1] == (rise_time(2) + PERIOD / 2 + CLOCK_EDGE, 0.0)
+def test_a_held_code_or_level_is_one_point_so_that_long_runs_stay_short_commands():
+    from lahtr.fixture import pwl_text, rail_pwl
+    assert trim_pwl([15] * 22, 1, 1.8) == [(0.0, 1.8)]
+    assert rail_pwl([1.7] * 22) == [(0.0, 1.7)]
+    sides = [1] * 6 + [-1, 1] * 5 + [-1] * 6  # the ripple bench's longest pattern
+    assert len(pwl_text(rail_pwl([1.7 + 0.01 * side for side in sides]))) < 900

@@ -187,3 +187,11 @@ def test_a_missing_library_fails(tmp_path):
     code = "from lahtr.ngspice import Session\nwith Session('x.log') as s:\n    pass\n"
     done = run_python(code, tmp_path, LAHTR_LIBNGSPICE=str(tmp_path / "libngspice.so"))
     assert done.returncode != 0 and "SimulationError" in done.stderr and "can't load libngspice" in done.stderr
+
+
+def test_a_command_too_long_for_ngspice_fails_before_it_is_sent(tmp_path):
+    from lahtr.ngspice import LONGEST_COMMAND, Session, SimulationError
+    with Session(tmp_path / "long.log") as session:
+        with pytest.raises(SimulationError):
+            session.command("echo " + "x" * LONGEST_COMMAND)
+        session.command("echo " + "x" * (LONGEST_COMMAND - 10))

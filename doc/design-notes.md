@@ -169,6 +169,11 @@ Runs named `signoff sim ... BENCH --corner C` were made from the project's root.
 - The first crossings run counted the trim_decode deck's `Error: measure ... out of interval` lines
   as failures. The deck expects them (an output that does not move has no crossing and counts as
   settled) and judges its measures itself, so tools/crossings.py no longer fails a run on them.
+- The ripple bench at ss gave 4 wrong decisions, each the last of a run at code +15: ngspice
+  garbles a command of more than about 1000 characters, and the TRIM pins' PWL for 22 decisions of
+  one code (43 points a pin) came back with its last points wrong (an alter test: 779 characters
+  read back right, 1169 did not). The PWLs now carry points only where a level changes, and the
+  session refuses any command over 900 characters before sending it.
 
 ## 12. CI takes 83 minutes, not 30 (DR-9; pending trim_search_cost)
 - Symptom: `.ci/run` in a clean clone with an empty HOME took 4985 s on this machine's 8 cores
