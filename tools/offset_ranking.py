@@ -109,7 +109,7 @@ def table(sigmas, means, counts, all_sigma, check, cost, seeds, nominal, untrans
              f"Written by tools/offset_ranking.py (`make offset-ranking`). Schematic, {CORNER}, code 0, "
              f"{len(seeds)} mismatch samples (seeds {seeds[0]}-{seeds[-1]}); each group's draws put alone on the "
              f"nominal netlist, threshold approached from above through the divider, comparator-referred, minus "
-             f"the nominal threshold ({(nominal - TARGET) * 1e3:+.3f} mV from 0.935 V). Resolution 0.05 mV.", "",
+             f"the nominal threshold ({(nominal - TARGET) * 1e3:+.3f} mV from 0.935 V). Each threshold is interpolated from probes under 1 mV apart, to about 0.03 mV (doc/design-notes.md, note 17).", "",
              "| rank | group | devices drawn | sigma (mV) | mean (mV) | budget line | budget (mV) |",
              "|---|---|---|---|---|---|---|"]
     for rank, (group, value) in enumerate(mismatch.ranked(sigmas), start=1):

@@ -523,7 +523,7 @@ the spread over the corners is wider than the capacitor's own 11 %.
   same bracket and resolution (0.05 mV).
 
 ## 21. Offset ranked by device group: the latch over its budget
-- Symptom: with each group's mismatch alone on the nominal netlist (`make offset-ranking`,
+- Symptom: on the first landing's circuits, with each group's mismatch alone on the nominal netlist (`make offset-ranking`,
   schematic, 48 samples at tt), the latch referred line is 2.91 mV (latch PMOS 2.59, release
   devices 1.32, latch NMOS 0.15 mV) against its 1.5 mV budget; the input pair is 2.80 mV (budget
   3.2) and the divider units 1.73 mV (budget 1.8). The offset sigma with every draw, 4.71 mV,
@@ -532,8 +532,15 @@ the spread over the corners is wider than the capacitor's own 11 %.
   difference) reaches the input divided by about 3.8, and the release pair (about 8.2 mV for
   their difference) by about 6.2, where the budget assumed a first-stage gain of 6 or more for the
   whole latch (note 5).
-- Fix: open. The method was checked first: every draw at once on the nominal netlist gives
-  +2.664 mV for seed 1, the mismatch netlist itself +2.680 mV (CI's trim sample 1: +2.68 mV).
+- Fix: none was needed in the end. The method was checked first: every draw at once on the
+  nominal netlist gave +2.664 mV for seed 1, the mismatch netlist itself +2.680 mV (CI's trim
+  sample 1: +2.68 mV). After the neutralisation (note 13), the SR latch's input inverters (note 14)
+  and the second drawing (note 20), the same ranking gives the latch referred line 1.35 mV (latch
+  PMOS 1.03, release devices 0.88, latch NMOS 0.04 mV), inside its 1.5 mV, the input pair 3.06 mV
+  and the divider 1.36 mV; every draw at once 3.68 mV (`make offset-ranking`, schematic of the
+  drawn core without its wiring, 48 samples at tt, doc/offset_ranking.md). The neutralised pair
+  keeps its input difference through the integration, so the first stage's gain in front of the
+  latch is higher than before.
 
 ## 22. The inputs' common-mode dip: three attempts
 - Symptom: the delay bench's cm_dip_mv, the largest fall of INP or INN within 1 ns of the clock

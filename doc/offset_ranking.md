@@ -1,33 +1,32 @@
 # Offset ranked by device group
 
-Written by tools/offset_ranking.py (`make offset-ranking`). Schematic, tt, code 0, 48 mismatch samples (seeds 1-48); each group's draws put alone on the nominal netlist, threshold approached from above through the divider, comparator-referred, minus the nominal threshold (+0.098 mV from 0.935 V). Resolution 0.05 mV.
+Written by tools/offset_ranking.py (`make offset-ranking`). Schematic, tt, code 0, 48 mismatch samples (seeds 1-48); each group's draws put alone on the nominal netlist, threshold approached from above through the divider, comparator-referred, minus the nominal threshold (+0.200 mV from 0.935 V). Resolution 0.05 mV.
 
 | rank | group | devices drawn | sigma (mV) | mean (mV) | budget line | budget (mV) |
 |---|---|---|---|---|---|---|
-| 1 | input_pair | 2 | 2.800 | +0.878 | input pair | 3.2 |
-| 2 | latch_pmos | 2 | 2.590 | +0.054 | latch referred | 1.5 |
-| 3 | divider | 20 | 1.725 | -0.024 | divider ratio | 1.8 |
-| 4 | release | 2 | 1.315 | +0.239 | latch referred | 1.5 |
-| 5 | latch_nmos | 2 | 0.151 | +0.006 | latch referred | 1.5 |
-| 6 | filter_caps | 2 | 0.128 | +0.028 |  |  |
-| 7 | precharge | 2 | 0.083 | -0.023 | precharge and integration-node capacitance | 0.8 |
-| 8 | replica | 20 | 0.072 | +0.011 |  |  |
-| 9 | trim_units | 30 | 0.054 | +0.007 | trim units | 0.3 |
-| 10 | periphery | 269 | 0.038 | +0.008 |  |  |
-| 11 | tails | 2 | 0.010 | +0.014 |  |  |
-| | RSS of the groups | | 4.394 | | plan | 4.1 |
-| | all groups at once | | 4.705 | | | |
+| 1 | input_pair | 2 | 3.064 | -0.131 | input pair | 3.2 |
+| 2 | divider | 20 | 1.357 | +0.330 | divider ratio | 1.8 |
+| 3 | latch_pmos | 2 | 1.032 | +0.078 | latch referred | 1.5 |
+| 4 | release | 2 | 0.876 | +0.105 | latch referred | 1.5 |
+| 5 | replica | 20 | 0.125 | +0.038 |  |  |
+| 6 | filter_caps | 2 | 0.120 | +0.043 |  |  |
+| 7 | trim_units | 30 | 0.046 | +0.035 | trim units | 0.3 |
+| 8 | latch_nmos | 2 | 0.042 | +0.035 | latch referred | 1.5 |
+| 9 | neutralisation | 2 | 0.040 | +0.014 |  |  |
+| 10 | periphery | 102 | 0.032 | +0.027 |  |  |
+| 11 | precharge | 2 | 0.005 | +0.029 | precharge and integration-node capacitance | 0.8 |
+| 12 | tails | 2 | 0.003 | +0.030 |  |  |
+| | RSS of the groups | | 3.619 | | plan | 4.1 |
+| | all groups at once | | 3.677 | | | |
 
 | budget line | budget (mV) | measured, RSS of its groups (mV) |
 |---|---|---|
-| input pair | 3.2 | 2.800 |
-| divider ratio | 1.8 | 1.725 |
-| latch referred | 1.5 | 2.909 |
-| precharge and integration-node capacitance | 0.8 | 0.083 |
-| trim units | 0.3 | 0.054 |
+| input pair | 3.2 | 3.064 |
+| divider ratio | 1.8 | 1.357 |
+| latch referred | 1.5 | 1.354 |
+| precharge and integration-node capacitance | 0.8 | 0.005 |
+| trim units | 0.3 | 0.046 |
 
-Method check, seed 1: every draw at once on the nominal netlist gives +2.664 mV, the mismatch netlist itself +2.680 mV (from 0.935 V): difference -0.016 mV, within 0.1 mV.
+Method check, seed 1: every draw at once on the nominal netlist gives +6.100 mV, the mismatch netlist itself +6.069 mV (from 0.935 V): difference +0.031 mV, within 0.1 mV.
 
-Not transferred: 25 kit devices whose draw lives in their model card (sky130_fd_pr__special_*, in the kit's standard cells), by instance: xload 4, xtd 21. The all-groups figure leaves them at their nominal values.
-
-Cost: 2336 transients, 4217 s CPU of the workers (4223 s CPU of all processes), 2145 s wall with 2 processes.
+Cost: 1431 transients, 654 s CPU of the workers (659 s CPU of all processes), 337 s wall with 2 processes.
