@@ -34,7 +34,7 @@ Cw_flag FLAG 0 5f $ estimated wire load of the route to the flag register
 Vck CKR 0 pulse(0 {vdd} 0.25n 50p 50p 1.95n 4n)
 Xreg CKR FLAG 0 0 VREG VREG QREG sky130_fd_sc_hd__dfxtp_1
 * defined start: FLAG low (the real block starts in either state; the first decision sets it)
-.ic v(xdut.q)=0 v(xdut.qb)={vdd}
+.ic v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.sb)={vdd} v(xdut.rb)={vdd} v(flag)=0
 .control
 set num_threads=1
 option noinit

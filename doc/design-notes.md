@@ -174,6 +174,10 @@ Runs named `signoff sim ... BENCH --corner C` were made from the project's root.
   one code (43 points a pin) came back with its last points wrong (an alter test: 779 characters
   read back right, 1169 did not). The PWLs now carry points only where a level changes, and the
   session refuses any command over 900 characters before sending it.
+- The sr_latch check deck failed its own measures (meas_ok 0, flag_rise_ps 1e12) at the four
+  crossings with high passives (`make crossings`): its start-up state named Q and QB but not the
+  input inverters' outputs, which `uic` then set to 0, an active set, so FLAG started high and made
+  no first rise. The latch was not at fault; the deck now starts every latch node defined.
 
 ## 12. CI takes 83 minutes, not 30 (DR-9; pending trim_search_cost)
 - Symptom: `.ci/run` in a clean clone with an empty HOME took 4985 s on this machine's 8 cores
