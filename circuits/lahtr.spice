@@ -1,13 +1,3 @@
-* lahtr: the supply-droop detector, top level (a level above the leaf blocks; decks include the
-* leaves first, then core.spice, then this file).
-*   VSENSE  sensed core rail, 1.6-1.95 V (divided by 0.55 and filtered to INP)
-*   VREF    0.935 V reference (through the replica network to INN)
-*   CLK     250 MHz clock; a decision on each rising edge
-*   TRIM4..TRIM0  sign-magnitude trim word, TRIM4 = sign (1 = negative); registered on CLK's
-*           falling edge; code k moves the threshold by about +k x 1.6-2 mV at the comparator
-*           (+k x 3-3.6 mV at the rail): a positive code raises the trip point
-*   FLAG    1 = rail below the threshold; changes only after CLK rises, held until the next decision
-*   AVDD, AVSS  analog supply (1.71-1.89 V) and ground
 .subckt lahtr VSENSE VREF CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FLAG AVDD AVSS
 XDIV VSENSE INP AVSS divider
 XREF VREF INN AVSS ref_filter

@@ -1,18 +1,3 @@
-"""The lahtr top in its testbench, in one ngspice session: what the command benches drive and read.
-
-The testbench around the IP:
-- the sensed rail from a PWL source through 2 ohm (VRAIL: a level, or a schedule of levels);
-- the reference from a 0.935 V source through 50 ohm;
-- the clock at 250 MHz with 60 ps edges through 100 ohm, a driver's output resistance;
-- each TRIM pin from a PWL source with 100 ps edges through 1 kohm;
-- FLAG into 5 fF, the D pin of a kit flip-flop (1.7 fF in its Liberty) and its route;
-- AVDD from a source at the corner's (or the bench's) supply, optionally with a sine ripple in series.
-
-The clock starts high, falls at 0.5 ns and rises at 2.5 + 4 (i - 1) ns for decision i. The code of
-decision i is put on the pins 0.2 ns after the rising edge of decision i - 1 (for i = 1, from
-t = 0), and the register takes it at the falling edge before decision i.
-"""
-
 from dataclasses import dataclass
 from pathlib import Path
 

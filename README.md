@@ -83,12 +83,15 @@ and no start-up rows apply. The power-up state of FLAG is shown by the powerup b
 Every figure is from the sign-off run of CI, `signoff run signoff/lahtr.toml` (the run behind
 `make test`, `.ci/run` in a clean clone with an empty HOME; report in build/signoff/lahtr/), with the
 comparator core extracted and the other blocks schematic, bench named beside it. Code 0 unless the
-figure is after trim; comparator-referred (1.82 times larger at the rail).
+figure is after trim; comparator-referred (1.82 times larger at the rail). The testbench drives the
+rail through 2 ohm, the reference through 50 ohm, the clock with 60 ps edges through 100 ohm and each
+TRIM pin with 100 ps edges through 1 kohm, and loads FLAG with 5 fF (the D pin of a kit flip-flop,
+1.7 fF in its Liberty, and its route).
 
 | figure | tt | over the five corners | limit | bench |
 |---|---|---|---|---|
 | flag delay, droop 1.73 -> 1.67 V in 2 ns, worst of 4 phases | 5.41 ns | 4.33-5.54 ns (ss) | 8 ns | droop |
-| input filter time constant, clock held high / low | 1.31 / 0.88 ns | | near 1 ns | droop |
+| input filter time constant, clock held high / low | 1.43 / 1.00 ns | 1.18-1.72 / 0.81-1.25 ns (ss) | near 1 ns | droop |
 | clock to valid flag, 5 mV overdrive | 1.10 ns | 0.96-1.31 ns (ss) | 1.5 ns | delay |
 | input difference kept 300 ps into the integration | 1.065 | 0.920 (ff)-1.156 (ss) | 0.9 (own row) | delay |
 | inputs' common-mode dip within 1 ns of the edge | 240 mV | 194-298 mV (sf) | (see pending) | delay |
@@ -99,11 +102,12 @@ figure is after trim; comparator-referred (1.82 times larger at the rail).
 | trim step, mean over -15..+15 | 1.95 mV | | 1.5-2.5 mV | trimdac |
 | first trim steps (+1, -1) | 1.78, 1.81 mV | | | trimdac |
 | trim range, the smaller side | 28.1 mV | | 25 mV | trimdac |
-| supply shift 1.71 vs 1.89 V, worst of codes -15, 0, +15 | 0.25 mV | 0.05-0.98 mV (ff) | 3 mV | psr |
-| wrong decisions at 5 mV, 50 mV pp 100 MHz ripple, held and alternating sides | 0 of 252 | 0 of 252 at each corner | 0 | ripple |
+| supply shift 1.71 vs 1.89 V, worst of codes -15, 0, +15 | 0.25 mV | 0.02-0.98 mV (ff) | 3 mV | psr |
+| wrong decisions at 5 mV, 50 mV pp 100 MHz ripple, held and alternating sides | 0 of 252 | 0 of 252 at each corner (smallest lead 9.8 ps, sf) | 0 | ripple |
 | wrong decisions with TRIM changed 50 ps either side of a rising edge, full range too | 0 of 48 | 0 of 48 at each corner | 0 | trimlate |
 | power (AVDD and the rail's divider current) | 185.5 uW | | 200 uW | power |
 | input noise (an estimate from .noise) | 0.52 mV rms | 0.46-0.60 mV (ff) | 1 mV (stretch) | noise |
+| trim-search cost a sample (8 at once) | 12.6 transients, 7.0 s | 10-20 transients, 4.5-14.7 s | | trim |
 | FLAG undefined once AVDD passes 0.8 V, 1 us ramp | 0 ns | | 0 (own row) | powerup |
 
 The ripple bench judges every decision but the first of one run per code (-15, 0, +15) and ripple
@@ -216,7 +220,20 @@ The ratio is about 11. Side by side means both commands started together on this
 sim signoff/lahtr.toml trim --corner tt --samples 8 -j 4`, the landed commit in a worktree beside
 this one), so that both met the same load.
 
-The whole CI run: see the table below, from `.ci/run` in a clean clone with an empty HOME.
+The whole CI run, `.ci/run` in a clean clone with an empty HOME on this machine's 8 cores, ending
+in SIGNOFF PASS for the core and SIGNOFF OPEN for the detector (the third step's six rows):
+
+| | landed | now |
+|---|---|---|
+| wall time | 4985 s (83 minutes) | 422 s (7 minutes) |
+| CPU, user and system of the run and its children | not recorded | 45.2 core-minutes (2660 s user, 52 s system) |
+| transients a trim sample, mean by corner | 28-32 | 12.6-14.1 |
+| time points a trim sample, mean by corner | not recorded | 2483-2750 |
+
+A machine four times slower with two cores would take about 90 minutes for the same CPU, inside
+CI's 120. The run holds 240 trim samples (48 at each of the five corners), the other benches at
+each corner, the power-up ramp, the two circuit faults and the core's sign-off with its layout
+fault; the trim samples are about 29 of the 45 core-minutes (the sum of their cpu_s).
 
 ## Commands
 

@@ -179,7 +179,7 @@ Runs named `signoff sim ... BENCH --corner C` were made from the project's root.
   input inverters' outputs, which `uic` then set to 0, an active set, so FLAG started high and made
   no first rise. The latch was not at fault; the deck now starts every latch node defined.
 
-## 12. CI takes 83 minutes, not 30 (DR-9; pending trim_search_cost)
+## 12. CI took 83 minutes, not 30
 - Symptom: `.ci/run` in a clean clone with an empty HOME took 4985 s on this machine's 8 cores
   (spec runs 4714 s, faults 217 s, unit tests 26 s). The 240 trim samples took 59 minutes, at
   112-119 s of one core a sample on average by corner (28-32 transients); ripple's slow corners
@@ -195,9 +195,15 @@ Runs named `signoff sim ... BENCH --corner C` were made from the project's root.
 - Attempt 2: a 200 ps print step in place of 50 ps (so a longer largest step): 47 s, but code 0's
   threshold moved by 0.27 mV, over five times the search's 0.05 mV resolution. Rejected: the
   trim rows' accuracy comes first.
-- Open (pending trim_search_cost). The next attempts: fewer transients a sample (the memory
-  approach from below measured on 12 samples a corner, not 48, if the trim rows allow it), and a
-  shorter transient (the first decision's 2.7 ns settling shared between plans).
+- Attempt 3, and the fix: three changes, each measured. The kit cells of the trim register and of
+  the testbench's clock driver and flag register cost far more than their share of transistors
+  (a 10.3 ns transient: 1.86 s with them, 0.16 s with the register replaced by static bit lines,
+  the clock from a source through 100 ohm and FLAG into a capacitor); the register is now the
+  design's own (note 19), 0.34 s. Thresholds come from the latch's regeneration (note 17), 13
+  transients of 8.1 ns a sample on average. And a shorter first reset phase, tried to save 1 ns a
+  transient, moved the next decision's threshold by 0.13 mV and was dropped. The CI run in a clean
+  clone with an empty HOME: 422 s on 8 cores, 45.2 core-minutes of CPU, against 83 minutes
+  before; the trim samples take 12.6-14.1 transients and 6.2-7.9 s of CPU on average by corner.
 
 ## 13. Input kick: a third of the input difference lost in 300 ps
 - Symptom: with the rail 5 mV above code 0's threshold, the input difference INP - INN 300 ps into
@@ -372,7 +378,7 @@ across the axis, the riser and the capacitor's bottom plate make most of the res
   mean step of 1.92 mV on the first drawing; the second drawing has 0.42 x 0.23 um units on
   shorter integration nodes (note 20).
 
-## 19. Trim register of the design's own transistors (R3-5)
+## 19. Trim register of the design's own transistors
 The kit-cell register (264 transistors, no junction areas) was replaced by 75 of the design's own
 transistors: a pulse generator of four, five latches of seven, two sign-line inverters and eight
 per magnitude bit for the decode. The pulse is charged from CLK_I through a PMOS gated by CLK, the
