@@ -139,6 +139,7 @@ def main():
     figures.emit("rail_threshold_v", threshold / RATIO)
     figures.emit("unresolved", bench.unresolved)
     figures.emit("transients", bench.transients)
+    figures.emit("timepoints", session.timepoints)
 
 
 if __name__ == "__main__":
