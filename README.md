@@ -107,7 +107,7 @@ TRIM pin with 100 ps edges through 1 kohm, and loads FLAG with 5 fF (the D pin o
 | wrong decisions with TRIM changed 50 ps either side of a rising edge, full range too | 0 of 48 | 0 of 48 at each corner | 0 | trimlate |
 | power (AVDD and the rail's divider current) | 185.5 uW | | 200 uW | power |
 | input noise (an estimate from .noise) | 0.52 mV rms | 0.46-0.60 mV (ff) | 1 mV (stretch) | noise |
-| trim-search cost a sample (8 at once) | 12.6 transients, 7.0 s | 10-20 transients, 4.5-14.7 s | | trim |
+| trim-search cost a sample (8 at once) | 12.6 transients, 6.4 s | 12.6-14.1 transients, 6.0-6.4 s on average by corner | | trim |
 | FLAG undefined once AVDD passes 0.8 V, 1 us ramp | 0 ns | | 0 (own row) | powerup |
 
 The ripple bench judges every decision but the first of one run per code (-15, 0, +15) and ripple
@@ -225,15 +225,17 @@ in SIGNOFF PASS for the core and SIGNOFF OPEN for the detector (the third step's
 
 | | landed | now |
 |---|---|---|
-| wall time | 4985 s (83 minutes) | 422 s (7 minutes) |
-| CPU, user and system of the run and its children | not recorded | 45.2 core-minutes (2660 s user, 52 s system) |
+| wall time | 4985 s (83 minutes) | 387 s (6.5 minutes) |
+| CPU, user and system of the run and its children | not recorded | 41.1 core-minutes (2422 s user, 42 s system) |
 | transients a trim sample, mean by corner | 28-32 | 12.6-14.1 |
 | time points a trim sample, mean by corner | not recorded | 2483-2750 |
 
-A machine four times slower with two cores would take about 90 minutes for the same CPU, inside
-CI's 120. The run holds 240 trim samples (48 at each of the five corners), the other benches at
+A machine four times slower with two cores would take about 82 minutes for the same CPU, inside
+CI's 120. An earlier run of the same commit's circuits took 422 s and 45.2 core-minutes, with the
+trim samples at 6.2-7.9 s on average by corner: the CPU a run takes on this machine moves by some
+10 % with the machine's other load. The run holds 240 trim samples (48 at each of the five corners), the other benches at
 each corner, the power-up ramp, the two circuit faults and the core's sign-off with its layout
-fault; the trim samples are about 29 of the 45 core-minutes (the sum of their cpu_s).
+fault; the trim samples are 25 of the 41 core-minutes (the sum of their cpu_s).
 
 ## Commands
 

@@ -202,8 +202,8 @@ Runs named `signoff sim ... BENCH --corner C` were made from the project's root.
   design's own (note 19), 0.34 s. Thresholds come from the latch's regeneration (note 17), 13
   transients of 8.1 ns a sample on average. And a shorter first reset phase, tried to save 1 ns a
   transient, moved the next decision's threshold by 0.13 mV and was dropped. The CI run in a clean
-  clone with an empty HOME: 422 s on 8 cores, 45.2 core-minutes of CPU, against 83 minutes
-  before; the trim samples take 12.6-14.1 transients and 6.2-7.9 s of CPU on average by corner.
+  clone with an empty HOME: 387 s on 8 cores, 41.1 core-minutes of CPU, against 83 minutes
+  before; the trim samples take 12.6-14.1 transients and 6.0-6.4 s of CPU on average by corner.
 
 ## 13. Input kick: a third of the input difference lost in 300 ps
 - Symptom: with the rail 5 mV above code 0's threshold, the input difference INP - INN 300 ps into
