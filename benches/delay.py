@@ -47,7 +47,7 @@ def main():
         for rising, level, pre in ((True, trimmed - OVERDRIVE, max(code - 8, -15)), (False, trimmed + OVERDRIVE, min(code + 8, 15))):
             fixture.set_codes([pre, code])
             fixture.rail(rail_for(level))
-            record = fixture.run(2)
+            record = fixture.run(2, step="10p")  # the kept difference needs it: 1.065 at 50p, 1.005 at 20p, 0.971 at 10p (tt)
             flags = fixture.flags(record, 2)
             if flags != [int(not rising), int(rising)]:
                 raise SystemExit(f"the decisions were {flags} where {[int(not rising), int(rising)]} was wanted, "

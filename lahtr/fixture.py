@@ -154,7 +154,7 @@ class Fixture:
         for index in range(5):
             self.session.command(f"alter @vt{index}[pwl] = [ {pwl_text(schedule_pwl(schedule, index, self.avdd))} ]")
 
-    def run(self, decisions, step="50p", tail=READ_AFTER + 0.3e-9):
+    def run(self, decisions, step="20p", tail=READ_AFTER + 0.3e-9):
         """One transient through the given number of decisions, ending tail after the last clock edge."""
         stop = rise_time(decisions) + tail
         self.session.destroy()

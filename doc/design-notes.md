@@ -572,3 +572,27 @@ the spread over the corners is wider than the capacitor's own 11 %.
 - Open (pending cm_dip_budget): the dip is common mode, arrives alike on both inputs through the
   replica network, and its cost, a slower integration, is inside the clock-to-flag row at every
   corner.
+
+## 23. The kept input difference depended on the time grid
+- Symptom: diff_kept_300ps at ff read 0.920 in CI's run, 0.912 with the delay bench's test
+  transients at a 20 ps largest step, 0.872 at 10 ps and 0.865 at 5 ps (extracted core, 1.15 um
+  capacitors, `signoff sim signoff/lahtr.toml delay --corner ff` with the step changed); at tt
+  1.065, 1.005, 0.971. The project's row input_kick (0.9) had passed on the coarse grid alone.
+  Clock to flag moved by 0.01 ns at most (1.098, 1.086, 1.084 ns at tt).
+- Cause: the kept difference reads the inputs 10 ps before CLK_I rises and 300 ps after, inside
+  the fast common-mode kick of the tail's turn-on, where a 50 ps grid interpolates poorly. The
+  testbench's default step had also gone from 20 ps to 50 ps when the thresholds moved to the
+  latch's margin, whose own probes are converged at 50 ps (note 17).
+- Fix: the delay bench's two test transients run at 10 ps, and the testbench's other runs
+  (ripple, trimlate) are back at 20 ps. With the converged figure the 1.15 um capacitors miss 0.9
+  at ff, and the capacitor size trades the kept difference at ff against the decision memory at
+  ss (extracted core, `signoff sim ... delay` and `trim --samples 8`):
+
+  | capacitor side | diff_kept_300ps at ff | memory_mv at ss, 8 samples |
+  |---|---|---|
+  | 1.15 um | 0.865 (5 ps grid) | 0.28-0.34 (48 samples, CI run) |
+  | 1.24 um | 0.913 | 0.39-0.44 |
+  | 1.30 um | 0.941 | 0.46-0.52 |
+
+  1.24 um meets both rows. At the crossings the kept difference is then 0.937 at worst (fs, cold,
+  low passives, schematic), where the 1.15 um capacitors gave 0.895.
