@@ -23,7 +23,7 @@ BRACKET = 6e-3
 # each kick and rail step for the next decision. So the rail approaches the level under test in
 # small steps: two decisions 1 mV above it, one 0.1 mV above, then the test decision.
 APPROACH = (1e-3, 1e-3, 0.1e-3)
-BIT_LINES = ["bp0", "bp1", "bp2", "bp3", "bn0", "bn1", "bn2", "bn3"]
+BIT_LINES = ["bp0", "bp1", "bp2", "bp3", "bn0", "bn1", "bn2", "bn3", "sp", "sn"]
 
 
 class DecisionError(RuntimeError):

@@ -16,7 +16,9 @@ RT3 trim_src trim3 1k
 RT2 trim_src trim2 1k
 RT1 trim_src trim1 1k
 RT0 trim_src trim0 1k
-XDUT vsense vref clk trim4 trim3 trim2 trim1 trim0 flag avdd 0 lahtr
+RSP trim_src splitp 1k
+RSN trim_src splitn 1k
+XDUT vsense vref clk trim4 trim3 trim2 trim1 trim0 splitp splitn flag avdd 0 lahtr
 CFLAG flag 0 5f
 .control
 set wr_singlescale

@@ -32,7 +32,7 @@ XTDIV t_vsense t_inp 0 divider
 XTREF t_vref t_inn 0 ref_filter
 XTCK t_clk t_clk_i t_clkb_i t_avdd 0 clock_gen
 VTBITS t_bits 0 dc 0
-XTCORE t_inp t_inn t_clk_i t_clkb_i t_bits t_bits t_bits t_bits t_bits t_bits t_bits t_bits t_outp t_outn t_avdd 0 core
+XTCORE t_inp t_inn t_clk_i t_clkb_i t_bits t_bits t_bits t_bits t_bits t_bits t_bits t_bits t_bits t_bits t_outp t_outn t_avdd 0 core
 XTSR t_outn t_outp t_flag t_avdd 0 sr_latch
 Ct_flag t_flag 0 7f $ the flag register's D input and wire (sr_latch's own estimate)
 Cw_tinp t_inp 0 1.5f $ lahtr's estimated wire loads

@@ -1,8 +1,8 @@
-.subckt lahtr VSENSE VREF CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FLAG AVDD AVSS
+.subckt lahtr VSENSE VREF CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SPLITP SPLITN FLAG AVDD AVSS
 XDIV VSENSE INP AVSS divider
 XREF VREF INN AVSS ref_filter
 XCK CLK CLK_I CLKB_I AVDD AVSS clock_gen
-XCORE INP INN CLK_I CLKB_I BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 OUTP OUTN AVDD AVSS core
+XCORE INP INN CLK_I CLKB_I BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 SP SN OUTP OUTN AVDD AVSS core
 XSR OUTN OUTP FLAG AVDD AVSS sr_latch
 * estimated wire loads of the top-level nets (equal on the matched pairs)
 Cw_inp INP AVSS 1.5f $ estimated wire load
@@ -19,6 +19,8 @@ Cw_bn0 BN0 AVSS 1f $ estimated wire load
 Cw_bn1 BN1 AVSS 1f $ estimated wire load
 Cw_bn2 BN2 AVSS 1f $ estimated wire load
 Cw_bn3 BN3 AVSS 1f $ estimated wire load
+Cw_sp SP AVSS 1f $ estimated wire load
+Cw_sn SN AVSS 1f $ estimated wire load
 * XTD stays the last instance: the benches rely on the order of the devices before it.
-XTD CLK CLK_I CLKB_I TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 AVDD AVSS trim_decode
+XTD CLK CLK_I CLKB_I TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SPLITP SPLITN BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 SP SN AVDD AVSS trim_decode
 .ends lahtr

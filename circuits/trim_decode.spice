@@ -1,4 +1,4 @@
-.subckt trim_decode CLK CLK_I CLKB_I T4 T3 T2 T1 T0 BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 AVDD AVSS
+.subckt trim_decode CLK CLK_I CLKB_I T4 T3 T2 T1 T0 SPLITP SPLITN BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 SP SN AVDD AVSS
 * PULSE GENERATOR
 * PULSE is charged from CLK_I, not from AVDD: between CLK's fall and CLK_I's fall the PMOS passes
 * CLK_I's high level, so the pulse gets the strong CLK_I driver and its charge is drawn through
@@ -52,6 +52,23 @@ XMPA0 Q0 QB0 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.
 XMNB0 QB0 Q0 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNB4
 XMPB0 QB0 Q0 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMPB4
 
+* split bits: 5 from SPLITP, 6 from SPLITN
+XMNW5 SPLITP PULSE Q5 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNW4
+XMNS5 QB5 SPLITP STACK5 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMNS4
+XMNC5 STACK5 PULSE AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMNC4
+XMNA5 Q5 QB5 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNA4
+XMPA5 Q5 QB5 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.3: as XMPA4
+XMNB5 QB5 Q5 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNB4
+XMPB5 QB5 Q5 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMPB4
+
+XMNW6 SPLITN PULSE Q6 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNW4
+XMNS6 QB6 SPLITN STACK6 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMNS4
+XMNC6 STACK6 PULSE AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMNC4
+XMNA6 Q6 QB6 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNA4
+XMPA6 Q6 QB6 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.3: as XMPA4
+XMNB6 QB6 Q6 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNB4
+XMPB6 QB6 Q6 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMPB4
+
 * SIGN LINES
 XMNSN S QB4 AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.0/0.15: S drives twelve decode gates and SB
 XMPSN S QB4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.0/0.15: twice the NMOS, for equal edges
@@ -99,12 +116,22 @@ XMNNL0 BN0 SB LOW0 AVSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=
 XMNPL0 BP0 S LOW0 AVSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.26/0.15: as XMNPL3
 XMNL0 LOW0 QB0 AVSS AVSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.26/0.15: as XMNL3
 
+* SPLIT LINES
+* Each line follows its pin (1 = split unit off) through one inverter from QB, whose pull-down is
+* the 0.70 device that holds every low magnitude line.
+XMPLP SP QB5 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ 0.63/0.15: as bit 1's two 1.26 in series, for 1.5 units and wire
+XMNLP SP QB5 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 0.70/0.15: as XMNN3
+XMPLN SN QB6 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ 0.63/0.15: as XMPLP
+XMNLN SN QB6 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 0.70/0.15: as XMNN3
+
 * WIRE LOADS
-Cw_pulse PULSE AVSS 1.5f $ estimated wire load: the pulse line runs past all five latches
+Cw_pulse PULSE AVSS 2f $ estimated wire load: the pulse line runs past all seven latches
 Cw_s S AVSS 1f $ estimated wire load
 Cw_sb SB AVSS 1f $ estimated wire load
 Cw_qb3 QB3 AVSS 0.5f $ estimated wire load
 Cw_qb2 QB2 AVSS 0.5f $ estimated wire load
 Cw_qb1 QB1 AVSS 0.5f $ estimated wire load
 Cw_qb0 QB0 AVSS 0.5f $ estimated wire load
+Cw_qb5 QB5 AVSS 0.5f $ estimated wire load
+Cw_qb6 QB6 AVSS 0.5f $ estimated wire load
 .ends trim_decode

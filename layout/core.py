@@ -421,27 +421,28 @@ for name, side, n_region, p_region in (("OUTP", 1, 3, 4), ("OUTN", -1, 1, 0)):
 # TRIM BANKS, MIRRORED: 15 units of 0.42 x UNIT on two poly columns from one gate bar, eight
 # strips of two units down from the bar: bit 3 on four, bit 2 on two, bit 1, then bit 0 alone,
 # its strip split before the second column. Two long columns carry less field poly than four
-# short ones. u runs inward from the bank's outer edge.
+# short ones. The split unit's 0.63 um strip lies below bit 0's, on the first column alone.
+# u runs inward from the bank's outer edge.
 UNIT = 230  # trim unit's gate length
 HALF = UNIT // 2
 COLUMNS = [REGION + HALF + (REGION + UNIT) * n for n in range(2)]
 LAST = len(COLUMNS) - 1
-STRIPS = [(3, LAST)] * 4 + [(2, LAST)] * 2 + [(1, LAST), (0, 0)]  # (bit, last column)
-PITCH = 420 + 270
+STRIPS = [(3, LAST, 420)] * 4 + [(2, LAST, 420)] * 2 + [(1, LAST, 420), (0, 0, 420), ("split", 0, 630)]  # (bit, last column, width)
+STRIP_GAP = 270
 contact = COLUMNS[LAST] + HALF + REGION + 75 + 165
 BANK_X = SPINE_X + 100 + contact  # outer edge of each bank's diffusion, its gate contact at the spine's edge
 bank_top = drain_y - 295  # the gate bar's contact level with row 1's drain track
-for side, prefix in ((-1, "BP"), (1, "BN")):
+for side, prefix, split in ((-1, "BP", "SP"), (1, "BN", "SN")):
     def x_at(u):
         return side * (BANK_X - u)
 
     def bar(u1, u2, y1, y2):
         box("met1", x_at(u1), y1, x_at(u2), y2)
 
-    middles = {}
-    for index, (bit, last) in enumerate(STRIPS):
-        top = bank_top - PITCH * index
-        bottom, middle = top - 420, top - 210
+    middles, reach = {}, {}
+    top = bank_top
+    for bit, last, width in STRIPS:
+        bottom, middle = top - width, top - width // 2
         # a split end keeps 0.265 um of diffusion beyond its gate and 0.075 um from the next column
         end = COLUMNS[last] + HALF + (REGION if last == LAST else 265)
         box("diff", x_at(0), bottom, x_at(end), top)
@@ -454,13 +455,15 @@ for side, prefix in ((-1, "BP"), (1, "BN")):
             cut("mcon", x_at(u), middle, 170)
         bar(-300, contacts[-1] + 145, middle - 115, middle + 115)
         if bit not in middles:
-            label("met1", f"{prefix}{bit}", x_at(-200), middle)
+            label("met1", split if bit == "split" else f"{prefix}{bit}", x_at(-200), middle)
         middles.setdefault(bit, []).append(middle)
+        for n in range(last + 1):
+            reach[n] = bottom
+        top = bottom - STRIP_GAP
     for ys in middles.values():  # the strips of one bit
         bar(-300, -70, min(ys), max(ys))
-    lowest = bank_top - PITCH * (len(STRIPS) - 1) - 420
-    for u in COLUMNS:
-        box("poly", x_at(u - HALF), lowest - 130, x_at(u + HALF), bank_top + 300)
+    for n, u in enumerate(COLUMNS):  # each column ends below its lowest strip
+        box("poly", x_at(u - HALF), reach[n] - 130, x_at(u + HALF), bank_top + 300)
     box("poly", x_at(COLUMNS[0] - HALF), bank_top + 130, x_at(contact), bank_top + 300)
     poly_contact(x_at(contact), bank_top + 295)
     box("met1", x_at(contact - 145), bank_top + 135, side * SPINE_X, bank_top + 455)

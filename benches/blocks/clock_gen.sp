@@ -22,7 +22,7 @@ Cw_clki CLK_I 0 1f $ estimated wire load of the route to the core
 Cw_clkbi CLKB_I 0 1f $ estimated wire load of the route to the core
 * trim_decode's pulse loads CLK, CLK_I and CLKB_I; on its own supply, pins at 0, bit lines open
 Vtd AVDD_TD 0 {vdd}
-Xtd CLK CLK_I CLKB_I 0 0 0 0 0 BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 AVDD_TD 0 trim_decode
+Xtd CLK CLK_I CLKB_I 0 0 0 0 0 0 0 BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 SP SN AVDD_TD 0 trim_decode
 .control
 set num_threads=1
 option noinit
