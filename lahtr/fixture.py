@@ -19,12 +19,34 @@ WINDOW = 1.3e-9  # after a decision's clock edge: the latch's regeneration, reco
 MARGIN_STEP = 2e-12
 
 
-def bits(code):
-    """TRIM4..TRIM0 of a code -15..+15 in sign-magnitude (TRIM4 = 1 for a negative code)."""
-    if not isinstance(code, (int, np.integer)) or not -15 <= code <= 15:
+PINS = ["trim4", "trim3", "trim2", "trim1", "trim0", "splitp", "splitn"]
+SPLIT_SHIFT = {"p": -1.5, "n": 1.5}  # in codes: SPLITP removes 1.5 units from DIP, SPLITN from DIN
+
+
+def split_state(state):
+    """(code, split) of a state: an int code -15..+15, or (code, "p") / (code, "n") for that code
+    with SPLITP / SPLITN set; split is None for a plain code."""
+    code, split = state, None
+    if isinstance(state, tuple):
+        if len(state) != 2 or state[1] not in SPLIT_SHIFT:
+            raise ValueError(f"a split state is (code, \"p\") or (code, \"n\"), not {state!r}")
+        code, split = state
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not -15 <= code <= 15:
         raise ValueError(f"a trim code is a whole number from -15 to +15, not {code!r}")
-    magnitude = abs(int(code))
-    return [int(code < 0)] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]
+    return int(code), split
+
+
+def bits(state):
+    """TRIM4..TRIM0, SPLITP, SPLITN of a state (TRIM4 = 1 for a negative code, sign-magnitude)."""
+    code, split = split_state(state)
+    magnitude = abs(code)
+    return [int(code < 0)] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)] + [int(split == "p"), int(split == "n")]
+
+
+def position(state):
+    """A state's place on the scale of codes: the code, 1.5 more with SPLITN, 1.5 less with SPLITP."""
+    code, split = split_state(state)
+    return code + SPLIT_SHIFT.get(split, 0.0)
 
 
 def rise_time(decision):
@@ -33,8 +55,8 @@ def rise_time(decision):
 
 
 def trim_pwl(codes, bit_index, vdd):
-    """PWL points (time, volts) for one TRIM pin (0 = TRIM4 ... 4 = TRIM0) over a list of decision codes,
-    with points only where the pin changes."""
+    """PWL points (time, volts) for one pin (0 = TRIM4 ... 4 = TRIM0, 5 = SPLITP, 6 = SPLITN) over a list
+    of decision states, with points only where the pin changes."""
     levels = [bits(code)[bit_index] * vdd for code in codes]
     points = [(0.0, levels[0])]
     for decision in range(2, len(codes) + 1):
@@ -45,7 +67,7 @@ def trim_pwl(codes, bit_index, vdd):
 
 
 def schedule_pwl(schedule, bit_index, vdd):
-    """PWL points for one TRIM pin from a schedule [(time, code), ...], the first at time 0: each change
+    """PWL points for one pin from a schedule [(time, state), ...], the first at time 0: each change
     starts at its time and takes TRIM_EDGE."""
     if not schedule or schedule[0][0] != 0 or any(b[0] <= a[0] for a, b in zip(schedule, schedule[1:])):
         raise ValueError("a schedule starts at time 0 and its times increase")
@@ -110,7 +132,7 @@ class Fixture:
         else:
             supply = f"VAVDD avdd 0 dc {vdd:.6g}"
         trims = []
-        for index, pin in enumerate(["trim4", "trim3", "trim2", "trim1", "trim0"]):
+        for index, pin in enumerate(PINS):
             trims.append(f"VT{index} {pin}_src 0 pwl({pwl_text(trim_pwl(self.codes, index, vdd))})")
             trims.append(f"RT{index} {pin}_src {pin} 1k")
         includes = [f'.include "{header}"', f'.include "{netlist}"']
@@ -128,7 +150,7 @@ class Fixture:
             f"VCLK clk_src 0 pulse({vdd:.6g} 0 {FIRST_FALL:.3g} {CLOCK_EDGE:.3g} {CLOCK_EDGE:.3g} {PERIOD / 2 - CLOCK_EDGE:.6g} {PERIOD:.3g})",
             "RCLK clk_src clk 100",
             *trims,
-            "XDUT vsense vref clk trim4 trim3 trim2 trim1 trim0 flag avdd 0 lahtr",
+            "XDUT vsense vref clk trim4 trim3 trim2 trim1 trim0 splitp splitn flag avdd 0 lahtr",
             "CFLAG flag 0 5f",
             ".save time " + " ".join(self.probes),
             ".end",
@@ -143,15 +165,15 @@ class Fixture:
         self.session.command(f"alter @vrail[pwl] = [ {pwl_text(rail_pwl(levels))} ]")
 
     def set_codes(self, codes):
-        """The trim code of each decision of the next transient."""
+        """The trim state (a code or a split state) of each decision of the next transient."""
         self.codes = list(codes)
-        for index in range(5):
+        for index in range(len(PINS)):
             self.session.command(f"alter @vt{index}[pwl] = [ {pwl_text(trim_pwl(self.codes, index, self.avdd))} ]")
 
     def set_schedule(self, schedule):
         """TRIM pin changes at given times [(time, code), ...] for the next transient (codes registered
         as the clock's falling edges find them)."""
-        for index in range(5):
+        for index in range(len(PINS)):
             self.session.command(f"alter @vt{index}[pwl] = [ {pwl_text(schedule_pwl(schedule, index, self.avdd))} ]")
 
     def run(self, decisions, step="20p", tail=READ_AFTER + 0.3e-9):

@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from .fixture import MARGIN_STEP, READ_AFTER, WINDOW, rail_for
+from .fixture import MARGIN_STEP, READ_AFTER, WINDOW, position, rail_for, split_state
 from .search import Probe, SearchError, interpolate, secant_threshold
 
 TARGET = 0.935  # V at the comparator: 1.70 V at the rail through 0.55
@@ -16,9 +16,9 @@ REPEAT = 0.005e-3  # V: a repeated probe's margin may move by this much input, n
 
 @dataclasses.dataclass
 class Threshold:
-    """A code's threshold (V, comparator-referred) approached from above and, with both, from below."""
+    """A state's threshold (V, comparator-referred) approached from above and, with both, from below."""
 
-    code: int
+    code: object  # an int code or a split state, (code, "p") or (code, "n")
     above: float
     below: float | None
     evaluations: int
@@ -33,6 +33,7 @@ class Detector:
     decision at the code. From above, the pre-decision is one code below (its threshold about one step
     lower, so near the threshold under test it decides 0); from below, one code above (it decides 1).
     At code -15 (+15) there is no code below (above) and the pre-decision is taken at the code itself.
+    A split state's pre-decision is the plain code at least one code below (above) its position.
     The test decision's latch margin (fixture.margin) is recorded for the interpolation.
     """
 
@@ -40,12 +41,15 @@ class Detector:
         self.fixture, self.step = fixture, step
         self.transients = 0
 
-    def plan(self, code, approach):
-        if approach == "above":
-            return [max(code - 1, -15), code]
-        if approach == "below":
-            return [min(code + 1, 15), code]
-        raise ValueError(f"approach {approach!r} is neither above nor below")
+    def plan(self, state, approach):
+        code, split = split_state(state)
+        if approach not in ("above", "below"):
+            raise ValueError(f"approach {approach!r} is neither above nor below")
+        if split is None:
+            return [max(code - 1, -15) if approach == "above" else min(code + 1, 15), code]
+        place = position(state)
+        pre = math.floor(place - 1) if approach == "above" else math.ceil(place + 1)
+        return [min(max(pre, -15), 15), state]
 
     def probe(self, level, code, approach):
         """(Probe, pre-decision flag or None) at this level (V at the comparator)."""
@@ -73,7 +77,8 @@ class Detector:
                                     saturation=SATURATION * self.fixture.avdd,
                                     reach=REACH)
         wanted = 0 if approach == "above" else 1
-        forced = -15 < code if approach == "above" else code < 15
+        pre = position(self.plan(code, approach)[0])
+        forced = pre < position(code) if approach == "above" else pre > position(code)
         near = [pre for level, pre in pres.items() if abs(level - crossing.level) <= 0.3e-3]
         unforced = sum(pre != wanted for pre in near) if forced else 0
         return crossing, unforced

@@ -2,19 +2,40 @@
 
 import pytest
 
-from lahtr.fixture import CODE_AFTER, PERIOD, bits, rise_time, trim_pwl
+from lahtr.fixture import CODE_AFTER, PERIOD, bits, position, rise_time, trim_pwl
 
 
 @pytest.mark.parametrize("code, word", [(0, [0, 0, 0, 0, 0]), (5, [0, 0, 1, 0, 1]), (-5, [1, 0, 1, 0, 1]),
                                         (15, [0, 1, 1, 1, 1]), (-15, [1, 1, 1, 1, 1]), (8, [0, 1, 0, 0, 0]), (-1, [1, 0, 0, 0, 1])])
 def test_sign_magnitude(code, word):
-    assert bits(code) == word
+    assert bits(code) == word + [0, 0]
 
 
-@pytest.mark.parametrize("code", [16, -16, 1.5, "3"])
+@pytest.mark.parametrize("state, word", [((3, "n"), [0, 0, 0, 1, 1, 0, 1]), ((-1, "n"), [1, 0, 0, 0, 1, 0, 1]),
+                                         ((1, "p"), [0, 0, 0, 0, 1, 1, 0]), ((-6, "p"), [1, 0, 1, 1, 0, 1, 0]),
+                                         ((0, "n"), [0, 0, 0, 0, 0, 0, 1]), ((-15, "p"), [1, 1, 1, 1, 1, 1, 0])])
+def test_a_split_state_sets_its_split_pin(state, word):
+    assert bits(state) == word
+
+
+@pytest.mark.parametrize("state, place", [(0, 0), (-7, -7), ((3, "n"), 4.5), ((-1, "n"), 0.5), ((1, "p"), -0.5),
+                                          ((-4, "p"), -5.5), ((15, "n"), 16.5)])
+def test_a_state_position_counts_the_split_unit_as_one_and_a_half_codes(state, place):
+    assert position(state) == place
+
+
+@pytest.mark.parametrize("code", [16, -16, 1.5, "3", True, (3, "x"), (16, "n"), (-16, "p"), (3,), [3, "n"], (3, "N"), (2.0, "p")])
 def test_codes_out_of_range_fail(code):
     with pytest.raises(ValueError):
         bits(code)
+    with pytest.raises(ValueError):
+        position(code)
+
+
+def test_a_split_pin_changes_only_where_the_state_moves_it():
+    assert trim_pwl([(3, "n"), (3, "n"), 3], 6, 1.8)[0] == (0.0, 1.8)
+    assert [volts for _, volts in trim_pwl([(3, "n"), (3, "n"), 3], 6, 1.8)] == [1.8, 1.8, 0.0]
+    assert trim_pwl([(3, "n"), 3, 4], 5, 1.8) == [(0.0, 0.0)]  # SPLITP never set
 
 
 def test_a_code_is_on_the_pins_before_the_falling_edge_ahead_of_its_decision():
@@ -91,7 +112,7 @@ def test_a_netlist_that_defines_the_core_is_recognised(tmp_path):
         defines(tmp_path / "missing.spice", "core")
 @pytest.mark.parametrize("netlist_text, included", [
     (".subckt divider VSENSE VOUT AVSS\n.ends divider\n", True),
-    ("* core, extracted\n.subckt core INP INN CLK_I CLKB_I BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 OUTP OUTN AVDD AVSS\n.ends core\n", False),
+    ("* core, extracted\n.subckt core INP INN CLK_I CLKB_I BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 SP SN OUTP OUTN AVDD AVSS\n.ends core\n", False),
     (".SUBCKT CORE INP INN\n.ENDS\n", False),
     (".subckt core_test A B\n.ends\n", True),
 ])

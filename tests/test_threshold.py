@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from lahtr.fixture import MARGIN_STEP, WINDOW
+from lahtr.fixture import MARGIN_STEP, WINDOW, position
 from lahtr.search import SearchError
 from lahtr.threshold import Detector, predicted
 
@@ -29,7 +29,7 @@ class ModelFixture:
         self.runs += 1
         margins, previous = [], 0
         for code in self.codes[:decisions]:
-            distance = self.thr0 + self.step * code + (self.memory if previous else 0.0) - self.level
+            distance = self.thr0 + self.step * position(code) + (self.memory if previous else 0.0) - self.level
             margins.append(1.8 * np.tanh(1e-4 * np.exp(GRID / 100e-12) * distance / 1e-3))
             previous = int(distance > 0)
         return margins
@@ -56,6 +56,37 @@ def test_a_threshold_at_a_code_follows_the_sign_convention(code):
     detector = Detector(ModelFixture())
     found = detector.threshold(code, 0.9352 + code * 1.7e-3 - 0.3e-3, 1e-3)
     assert found.above == pytest.approx(0.9352 + code * 1.7e-3, abs=0.01e-3)
+
+
+@pytest.mark.parametrize("state, above, below", [
+    ((3, "n"), [3, (3, "n")], [6, (3, "n")]),  # position 4.5
+    ((-1, "n"), [-1, (-1, "n")], [2, (-1, "n")]),  # 0.5
+    ((1, "p"), [-2, (1, "p")], [1, (1, "p")]),  # -0.5
+    ((-4, "p"), [-7, (-4, "p")], [-4, (-4, "p")]),  # -5.5
+    ((14, "n"), [14, (14, "n")], [15, (14, "n")]),  # 15.5: no code two above
+    ((-15, "p"), [-15, (-15, "p")], [-15, (-15, "p")]),  # -16.5: no code below, the one above clamped to -15
+    (4, [3, 4], [5, 4]),
+    (-15, [-15, -15], [-14, -15]),
+])
+def test_the_pre_decision_of_a_split_state_is_a_plain_code_beyond_it(state, above, below):
+    detector = Detector(ModelFixture())
+    assert detector.plan(state, "above") == above
+    assert detector.plan(state, "below") == below
+
+
+@pytest.mark.parametrize("state", [(3, "x"), (16, "n"), (3,), (3, "n", 1), ("3", "p"), (1.5, "p")])
+def test_a_bad_state_has_no_plan(state):
+    with pytest.raises(ValueError):
+        Detector(ModelFixture()).plan(state, "above")
+
+
+@pytest.mark.parametrize("state, place", [((3, "n"), 4.5), ((-1, "n"), 0.5), ((1, "p"), -0.5), ((-3, "p"), -4.5)])
+def test_a_split_state_is_found_half_way_between_codes(state, place):
+    detector = Detector(ModelFixture())
+    found = detector.threshold(state, 0.9352 + place * 1.7e-3 - 0.3e-3, 1e-3, both=True)
+    assert found.above == pytest.approx(0.9352 + place * 1.7e-3, abs=0.01e-3)
+    assert found.below == pytest.approx(found.above, abs=0.01e-3)
+    assert found.unforced == 0 and found.code == state
 
 
 def test_a_threshold_that_moves_fails_the_repeat_check():
