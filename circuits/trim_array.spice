@@ -17,5 +17,5 @@ XU3_4 B3 DI B3 AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 nf=1 ad=0.122 as=0.122
 XU3_5 B3 DI B3 AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU3_6 B3 DI B3 AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU3_7 B3 DI B3 AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XUS S DI S AVSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.23 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ split unit: 0.63 x 0.23 switches 1.50 units of capacitance at every corner
+XUS S DI S AVSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.23 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ split unit: 0.63 x 0.23 switches 1.50 units on the bare devices (.ac, five corners)
 .ends trim_array

@@ -117,8 +117,8 @@ XMNPL0 BP0 S LOW0 AVSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0
 XMNL0 LOW0 QB0 AVSS AVSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.26/0.15: as XMNL3
 
 * SPLIT LINES
-* Each line follows its pin (1 = split unit off) through one inverter from QB, whose pull-down is
-* the 0.70 device that holds every low magnitude line.
+* Each line follows its pin (1 = split unit off) through one inverter from QB. Its pull-down is
+* one 0.70 device, as strong as every path that holds a low magnitude line.
 XMPLP SP QB5 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ 0.63/0.15: as bit 1's two 1.26 in series, for 1.5 units and wire
 XMNLP SP QB5 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 0.70/0.15: as XMNN3
 XMPLN SN QB6 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ 0.63/0.15: as XMPLP
