@@ -3,7 +3,7 @@
 * PULSE is charged from CLK_I, not from AVDD: between CLK's fall and CLK_I's fall the PMOS passes
 * CLK_I's high level, so the pulse gets the strong CLK_I driver and its charge is drawn through
 * clock_gen. At CLK's rise CLK_I is still low, so no pulse can form there.
-XMPG PULSE CLK CLK_I AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 1.68/0.15: 1.26 still writes at every corner, 1.0 does not
+XMPG PULSE CLK CLK_I AVDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 2.8/0.15: seven latches; 1.68 no longer wrote a 1 at fs, cold
 XMNG1 PULSE CLK AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: minimum, holds PULSE low while CLK is high
 XMNG2 PULSE CLKB_I TAIL AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: minimum, the only load on CLKB_I
 XMNG3 TAIL AVDD AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/1: slow tail of the pulse, for write margin
