@@ -4,7 +4,7 @@ VENV     := .venv/installed
 KLAYOUT_PY := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit layout layout-plot signoff pending droop trimdac-all power-breakdown blocks offset-ranking crossings clean
+.PHONY: test unit layout layout-plot signoff pending droop trimdac-all power-breakdown blocks offset-ranking crossings model-records clean
 
 test: unit layout signoff pending
 
@@ -54,6 +54,11 @@ offset-ranking: $(VENV)
 # Each block's shortest bench at the eight crossings of process, temperature, supply and passives.
 crossings: $(VENV) layout
 	$(PY) tools/crossings.py
+
+# The model fitted at each corner (seven model bench runs), then the trim transfer, the threshold against
+# supply and temperature and the offset before and after CAL: doc/model_records.md and three PNGs.
+model-records: $(VENV) layout
+	$(PY) tools/model_records.py
 
 blocks:
 	@set -e; for deck in benches/blocks/*.sp; do echo "== $$deck"; ngspice -b $$deck | grep -E '^[a-z_0-9]+ += ' ; done

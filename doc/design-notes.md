@@ -596,3 +596,44 @@ the spread over the corners is wider than the capacitor's own 11 %.
 
   1.24 um meets both rows. At the crossings the kept difference is then 0.937 at worst (fs, cold,
   low passives, schematic), where the 1.15 um capacitors gave 0.895.
+
+## 24. The trim register stopped writing a 1 at fs, cold
+- Symptom: the model bench at fs could not measure a delay: with code -8 held on the pins for three
+  decisions, the detector decided as at code 0 (extracted core, `signoff sim signoff/lahtr.toml model
+  --corner fs`, then a short script on its run folder). BP3 stayed at AVSS; a code reached through a
+  change of bit 0 (from -9) was right, so thresholds measured by the usual plans looked normal.
+- Cause: the two split bits put two more latches on the write pulse. The pulse's peak fell from
+  1.46 V to 1.32 V at fs, and the stack of a latch could no longer pull QB down against its PMOS: a
+  bit that had to be written to 1 kept the level of the operating point.
+- Fix: the pulse PMOS from 1.68 to 2.8 um (peak 1.42 V at fs); wider gave little more, because
+  CLK_I's fall ends the pulse. The register's check deck then decodes every code with no error at
+  the typical corner and at ss, ff, sf and fs crossings (`tools/crossings.py --benches trim_decode`,
+  seven conditions, schematic).
+
+## 25. The split state sits off half a step at ss and ff
+- Symptom: the state (-1, "n") lies 0.501 of the step from code 0 towards +1 at tt, 0.574 at ss and
+  0.459 at ff; (3, "n") 0.521, 0.580 and 0.501 between 4 and 5 (extracted core, thresholds to a
+  0.1 mV bracket). The bare devices' switched capacitance is 1.497-1.500 times the unit's.
+- Cause: not the layout (the schematic core gives the same at ss). The 0.63 to 0.42 ratio falls to
+  1.42-1.47 below 0.7 V of gate voltage, where the integration nodes end at ff. At m = 0 the split
+  state also mixes the two banks, whose steps differ (at sf the DIP bank's steps do not grow).
+- Fix: none in the circuit. The model carries each bank's split size (R_N, R_P, fitted at each
+  corner) and CAL's residual is judged around the fitted model at every corner and on transistors.
+  A judged split state needs a bracket of 0.2 mV or less, not the detector's default 1 mV.
+
+## 26. A bank whose steps do not grow
+- Symptom: the model bench at sf stopped with "fifteen units shift 14.997 times one unit".
+- Cause: the removal law g ln(1/(1 - x n)) only gives steps that grow. At sf the DIP bank's
+  fifteen units shift 15.0 times its first one.
+- Fix: the fit allows a negative x with a negative g, the same equation with steps that shrink or
+  stay equal (sf's DIP bank fits x = -3e-5). model_trip at sf is 0.50 mV.
+
+## 27. One co-simulation per process
+- Symptom: a second transient of a deck with a d_cosim instance failed with "mismatched
+  XSPICE/co-simulator input counts: 2/0"; outputs of the Verilog stayed at 0 when its source had no
+  timescale.
+- Cause: Icarus's simulation library is not restarted by a new transient in the same process, and
+  without a timescale the Verilog's delays are read in seconds.
+- Fix: the CAL bench runs the search in one transient, then measures its code's threshold on the
+  plain testbench deck, and checks that both decks drew the same mismatch (every device's value).
+  benches/cal/cal_cosim.sv sets a 1 ps timescale.

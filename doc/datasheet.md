@@ -1,0 +1,93 @@
+# Lahtr supply-droop detector, SKY130
+
+Lahtr watches a 1.8 V core rail and raises FLAG when the rail falls below a trimmed 1.70 V
+threshold. It decides once per cycle of a 250 MHz clock, so a droop through the threshold is
+flagged within two cycles, and its trip point holds while the logic beside it moves its supply. It
+is built from SKY130 1.8 V devices and takes about 190 uW at typical.
+
+The rail is divided by 0.55 and filtered (about 1 ns), then compared with a 0.935 V reference by a
+double-tail latched comparator whose SR latch holds the decision as FLAG. The comparator's offset
+is trimmed by switching MOS capacitors off its integration nodes (a 5-bit sign-magnitude word,
+about 1.8 mV a code at the comparator, 3.3 mV at the rail). The reference input sees a replica of
+the divider's resistance and capacitance, so that kickback and supply coupling arrive as common
+mode. A start-up trim search (CAL), synthesised logic beside the analog macro, finds the trim code
+by itself with the rail held at 1.70 V.
+
+Every voltage in this datasheet is referred to the comparator input unless it names the rail; at
+the rail it is 1.82 times larger.
+
+## Block diagram
+
+```
+                      +-------------------------- lahtr (analog macro) -----------------------------+
+ rail --2 ohm--VSENSE-| divider 9+11 x 5 kohm, filter --INP--+                                       |
+ VREF  ---------------| ref_filter (replica)       --INN--+  |  core: first stage, latch,           |
+                      |                                   v  v  two trim banks (drawn)  --> sr_latch --|--> FLAG
+ CLK  ----------------| clock_gen --CLK_I, CLKB_I--> core         ^ BP, BN, SP, SN                    |
+                      | trim_decode: register on CLK's fall, decode --+                               |
+                      +----^-----------------------------------------------------------------------+
+                           | TRIM4..TRIM0, SPLITP, SPLITN
+ TRIM[4:0], TRIM_SEL, ---> lahtr_cal (CAL logic, sky130_fd_sc_hd) <--- FLAG
+ CAL, RST_N          ---> CLK                                    ---> CAL_CODE[4:0], CAL_DONE
+```
+
+## Pins
+
+| pin | dir | level | function |
+|---|---|---|---|
+| VSENSE | in | 1.6-1.95 V | sensed core rail |
+| VREF | in | 0.935 V | reference, from a source of about 50 ohm |
+| CLK | in | AVDD CMOS, 250 MHz, 50 % | a decision on each rising edge |
+| TRIM[4:0] | in | CMOS | trim code k = -15..+15, sign-magnitude (TRIM[4] = 1 for a negative code); a positive code raises the trip point |
+| TRIM_SEL | in | CMOS | 0: the TRIM pins drive the trim array; 1: CAL's code does (during a search CAL's word always does) |
+| CAL | in | CMOS | a high level at a rising edge of CLK, while no search runs, starts a search (CAL must go low before the next) |
+| RST_N | in | CMOS | asynchronous reset, active low: CAL's code +0, CAL_DONE low |
+| FLAG | out | AVDD CMOS | 1 = rail below the threshold; high from power-up until the first decision |
+| CAL_CODE[4:0] | out | CMOS | CAL's code, final once CAL_DONE is high |
+| CAL_DONE | out | CMOS | high from the end of a search until reset or the next search |
+| AVDD, AVSS | supply | 1.71-1.89 V | analog supply and ground |
+
+The analog macro's own pins SPLITP and SPLITN (one extra trim unit of 1.5 units on each bank,
+removed only during CAL's last decision) are driven by CAL and tied low when CAL is not used.
+
+## Timing
+
+| parameter | value | condition |
+|---|---|---|
+| clock period | 4 ns (250 MHz) | |
+| FLAG valid after CLK rises, 5 mV overdrive | 1.5 ns max | every corner |
+| FLAG held | until the next decision's FLAG | |
+| TRIM setup to CLK's fall | TBD_SETUP | worst of the corners |
+| TRIM hold after CLK's fall | TBD_HOLD | worst of the corners |
+| TRIM latency | a word present at CLK's fall acts from the next rising edge | |
+| droop to FLAG, rail 1.73 to 1.67 V in 2 ns | two cycles of the crossing (8 ns) max | every corner |
+
+The word on TRIM (or CAL's word) is taken at CLK's falling edge, so it switches the trim units in
+the reset phase, away from a decision. A word launched at a rising edge is taken at the fall 2 ns
+later and acts from the rising edge after that.
+
+## Trimming
+
+**At test, through the pins.** Hold the rail at 1.70 V, keep TRIM_SEL low, and step the code on
+TRIM while reading FLAG two cycles after each change: FLAG = 1 means the threshold lies above the
+rail, so the code must go down. The code whose threshold lies nearest the rail is the one to keep;
+each code moves the threshold by 1.3-2.8 mV at the comparator depending on the corner and the code.
+The trim bench does this search on transistors at every corner and sample.
+
+**With CAL.** Hold the rail at 1.70 V, release RST_N, set TRIM_SEL high and raise CAL for at least
+one rising edge of CLK. The search needs no reference switch and adds no correction: it searches
+through the divider, so its code is the through-divider code.
+
+| step | cycles | state launched | decision read |
+|---|---|---|---|
+| sign | 3 | code +0 | FLAG of the second decision on it: 1 makes the code negative |
+| magnitude, bits 3 to 0 | 4 x 3 | code +/-(m with the bit on trial) | the second decision: the bit is kept when FLAG equals the sign |
+| split | 4 | the state half-way between the last two codes (one code less, with the split unit of 1.5 units removed) | the second and third decisions: their OR tells which of the two codes is nearer |
+| done | | CAL_CODE = final code, CAL_DONE high | |
+
+Each code is launched at a rising edge, taken by the register at the fall, decided on at the next
+two rising edges, and read at the third: the first decision after a change carries the change's
+kick and is never read. The split decision reads the third decision as well when the second was 0,
+so that the comparison is always made after a decision of 0, as the residual is defined (threshold
+approached from above); the comparator's decision memory cannot then move the choice. A search
+takes 19 rising edges from the one that starts it (16 when the magnitude reaches 15).
