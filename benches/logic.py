@@ -1,5 +1,3 @@
-import itertools
-import math
 import os
 import resource
 import shutil
@@ -10,51 +8,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lahtr import figures  # noqa: E402
-from lahtr.logic import LogicResultError, failure_lines, parse_reset, parse_set  # noqa: E402
+from lahtr.logic import (FIRST_STEP, OFFSET_STEP, OFFSETS, LogicResultError, failure_lines,  # noqa: E402
+                         parameter_sets, parse_reset, parse_set, sweep_start)
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "lahtr_cal.sv"
 MODEL = ROOT / "model" / "lahtr.sv"
 BENCHES = ROOT / "benches" / "logic"
-
-# PARAMETER RANGES
-# First steps (V, comparator-referred) from the trim bench's local steps at each corner, each
-# widened by the mismatch spread; the per-corner model bench will refine them. The growth, split
-# unit, memory, kick and supply ranges are bounds for the search, not fits.
-FIRST_STEP = {"fs": 1.25e-3, "ss": 1.35e-3, "tt": 1.70e-3, "ff": 1.80e-3, "sf": 2.15e-3}
-STEP_SPREAD = 0.15               # mismatch, either way
-GROWTH = (0.010, 0.014)          # x, a unit over the node's capacitance
-GROWTH_TYPICAL = 0.012
-SPLIT_UNIT = (1.47, 1.53)        # rN and rP, independently
-MEMORY = (-0.45e-3, 0.45e-3)     # V, inside the decision memory row's 0.5 mV
-MEMORY_TYPICAL = 0.2e-3
-KICK = (-1.5e-3, 1.5e-3)         # V for a change of 15 units
-SUPPLY = ((1.71, -5e-3, -0.05), (1.89, -5e-3, 0.05))  # AVDD, a (V/V), b (1/V): both widen the steps
-
-# Offsets swept at the comparator, both signs across the trim range.
-OFFSET_FIRST = -26.0e-3
-OFFSET_STEP = 0.25e-3
-OFFSETS = 209
-
-
-def model_parameters(step, growth, split_n, split_p, memory, kick, supply):
-    """Testbench parameters for one set; G is chosen so that the first step is exactly step."""
-    gain = step / math.log(1.0 / (1.0 - growth))
-    avdd, slope_a, slope_b = supply
-    return {"G_N": gain, "G_P": gain, "X_N": growth, "X_P": growth, "R_N": split_n, "R_P": split_p,
-            "MEMORY": memory, "KICK": kick, "AVDD_LEVEL": avdd, "SUPPLY_A": slope_a, "SUPPLY_B": slope_b}
-
-
-def parameter_sets(corner):
-    """The typical set of a corner, then a two-level fractional factorial (2^(7-4)) of its ranges."""
-    step = FIRST_STEP[corner]
-    sets = [model_parameters(step, GROWTH_TYPICAL, 1.5, 1.5, MEMORY_TYPICAL, 0.0, (1.80, 0.0, 0.0))]
-    for a, b, c in itertools.product((0, 1), repeat=3):
-        levels = (a, b, c, a ^ b, a ^ c, b ^ c, a ^ b ^ c)
-        sets.append(model_parameters(step * (1.0 + STEP_SPREAD * (2 * levels[0] - 1)), GROWTH[levels[1]],
-                                     SPLIT_UNIT[levels[2]], SPLIT_UNIT[levels[3]], MEMORY[levels[4]],
-                                     KICK[levels[5]], SUPPLY[levels[6]]))
-    return sets
 
 
 def run(command, folder, name):
@@ -90,11 +50,15 @@ def main():
     # search sweep
     cases = 0
     worst = {}
+    corner_failures = {}
     for corner in FIRST_STEP:
         worst[corner] = 0.0
-        for index, parameters in enumerate(parameter_sets(corner)):
+        corner_failures[corner] = 0
+        sets = parameter_sets(corner)
+        for index, parameters in enumerate(sets):
             name = f"search_{corner}_{index}"
-            overrides = {**parameters, "OFFSET_FIRST": OFFSET_FIRST, "OFFSET_STEP": OFFSET_STEP, "OFFSETS": OFFSETS}
+            overrides = {**parameters, "OFFSET_FIRST": sweep_start(index, len(sets)), "OFFSET_STEP": OFFSET_STEP,
+                         "OFFSETS": OFFSETS}
             flags = [f"-Ptb_search.{key}={value!r}" for key, value in overrides.items()]
             run(["iverilog", "-g2012", *flags, "-o", f"{name}.vvp", str(BENCHES / "tb_search.sv"),
                  str(BENCHES / "search_case.sv"), str(MODEL), str(RTL)], folder, f"{name}_compile")
@@ -105,6 +69,7 @@ def main():
                 raise LogicResultError(f"{name}: {result.cases} cases run, {OFFSETS} asked")
             cases += result.cases
             failures += result.failures
+            corner_failures[corner] += result.failures
             worst[corner] = max(worst[corner], result.worst_residual_mv)
             if result.failures:
                 figures.note(f"{name}: {result.failures} failed checks with {parameters}")
@@ -117,6 +82,8 @@ def main():
     figures.emit("worst_residual_mv", max(worst.values()))
     for corner, value in worst.items():
         figures.emit(f"worst_residual_{corner}_mv", value)
+    for corner, value in corner_failures.items():
+        figures.emit(f"failures_{corner}", value)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures.emit("cpu_s", used.ru_utime + used.ru_stime)
 
