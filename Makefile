@@ -60,3 +60,8 @@ blocks:
 
 clean:
 	rm -rf build spec
+
+# The trim search logic around the real-number model, and its reset test (Icarus).
+.PHONY: logic
+logic: $(VENV)
+	signoff sim signoff/lahtr.toml logic --corner tt

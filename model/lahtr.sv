@@ -28,9 +28,9 @@ module lahtr #(
 );
 
   localparam real DIVIDER      = 0.55;
-  localparam real AVDD_NOMINAL = 1.8;    // V
-  localparam real DELAY_MIN    = 0.1;     // ns
-  localparam real DELAY_MAX    = 3.5;     // ns, inside the 4 ns cycle
+  localparam real AVDD_NOMINAL = 1.8;  // V
+  localparam real DELAY_MIN    = 0.1;  // ns
+  localparam real DELAY_MAX    = 3.5;  // ns, inside the 4 ns cycle
 
   // TRIM LAW
   function automatic real removed_n(input logic [4:0] word, input logic split_n);
