@@ -8,7 +8,7 @@ import re
 
 # PARAMETER RANGES
 # First steps (V, comparator-referred) from the trim bench's local steps at each corner, each
-# widened by the mismatch spread; the per-corner model bench will refine them. The growth, split
+# widened by the mismatch spread. The per-corner model bench will refine them. The growth, split
 # unit, memory, kick and supply ranges are bounds for the search, not fits.
 FIRST_STEP = {"fs": 1.25e-3, "ss": 1.35e-3, "tt": 1.70e-3, "ff": 1.80e-3, "sf": 2.15e-3}
 STEP_SPREAD = 0.15               # mismatch, either way
