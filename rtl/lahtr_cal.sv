@@ -21,7 +21,7 @@ module lahtr_cal (
   } state_t;
 
   state_t     state;
-  logic [1:0] cycle;     // 0..2 within a step
+  logic [1:0] cycle;     // 0..2 within a step, 0..3 in the split step
   logic       armed;     // CAL seen low since the last start
   logic       sign;      // 1 = the code goes negative
   logic [3:0] magnitude; // kept bits, with the bit on trial
@@ -29,6 +29,7 @@ module lahtr_cal (
   logic [4:0] code;
   logic       split_p;
   logic       split_n;
+  logic       split_first; // the split step's decision read at its third edge
 
   // Sign-magnitude word, a zero magnitude always as +0.
   function automatic logic [4:0] word(input logic negative, input logic [3:0] size);
@@ -38,13 +39,15 @@ module lahtr_cal (
   // DECISION AT THE STEP'S LAST EDGE
   logic       sample;
   logic       agree;
+  logic       split_answer;
   logic [3:0] kept;
   logic [3:0] final_size;
 
-  assign sample     = (state != IDLE) && (cycle == 2'd2);
-  assign agree      = (FLAG == sign);
-  assign kept       = agree ? magnitude : (magnitude & ~trial);
-  assign final_size = agree ? magnitude + 4'd1 : magnitude;
+  assign sample       = (state == SPLIT) ? (cycle == 2'd3) : (state != IDLE) && (cycle == 2'd2);
+  assign agree        = (FLAG == sign);
+  assign split_answer = split_first | FLAG;
+  assign kept         = agree ? magnitude : (magnitude & ~trial);
+  assign final_size   = (split_answer == sign) ? magnitude + 4'd1 : magnitude;
 
   // SEARCH REGISTERS
   always_ff @(posedge CLK or negedge RST_N) begin
@@ -58,6 +61,7 @@ module lahtr_cal (
       code      <= 5'd0;
       split_p   <= 1'b0;
       split_n   <= 1'b0;
+      split_first <= 1'b0;
       CAL_DONE  <= 1'b0;
     end else begin
       if (!CAL) armed <= 1'b1;
@@ -75,6 +79,7 @@ module lahtr_cal (
         end
       end else if (!sample) begin
         cycle <= cycle + 2'd1;
+        if (state == SPLIT && cycle == 2'd2) split_first <= FLAG;
       end else begin
         cycle <= 2'd0;
         case (state)
@@ -107,6 +112,9 @@ module lahtr_cal (
             end
           end
 
+          // The split step holds one cycle more and answers 1 if either of its last two decisions
+          // is 1. A 0 leaves the next decision approached from above, and with a positive memory a
+          // 1 made after a 1 lies below the split point as approached from above too.
           SPLIT: begin
             state     <= IDLE;
             magnitude <= final_size;
