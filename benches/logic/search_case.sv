@@ -76,8 +76,10 @@ module search_case #(
     return code < 0 ? {1'b1, 4'(-code)} : {1'b0, 4'(code)};
   endfunction
 
+  // Thresholds are judged as approached from above (after a decision of 0), the way the trim
+  // bench measures the residual on the transistors.
   function automatic real trip(input int code);
-    return macro.trip_level(word_of(code), 1'b0, 1'b0);
+    return macro.trip_level(word_of(code), 1'b0, 1'b0) + MEMORY / 2.0;
   endfunction
 
   // Half-way state of the bracket (low, low + 1): the split unit on the side that the sign
@@ -86,12 +88,12 @@ module search_case #(
     int size;
     if (low >= 0) begin
       size = low;
-      return size == 0 ? macro.trip_level(word_of(-1), 1'b0, 1'b1)
-                       : macro.trip_level(word_of(size - 1), 1'b0, 1'b1);
+      return MEMORY / 2.0 + (size == 0 ? macro.trip_level(word_of(-1), 1'b0, 1'b1)
+                                       : macro.trip_level(word_of(size - 1), 1'b0, 1'b1));
     end
     size = -(low + 1);
-    return size == 0 ? macro.trip_level(word_of(1), 1'b1, 1'b0)
-                     : macro.trip_level(word_of(-(size - 1)), 1'b1, 1'b0);
+    return MEMORY / 2.0 + (size == 0 ? macro.trip_level(word_of(1), 1'b1, 1'b0)
+                                     : macro.trip_level(word_of(-(size - 1)), 1'b1, 1'b0));
   endfunction
 
   // FINAL CODE AGAINST THE MODEL
@@ -135,7 +137,9 @@ module search_case #(
       while (low < 14 && trip(low + 1) <= rail) low++;
       middle = (trip(low) + trip(low + 1)) / 2.0;
       nearer = (rail - trip(low) <= trip(low + 1) - rail) ? low : low + 1;
-      if ($abs(rail - middle) > $abs(MEMORY) / 2.0 + $abs(split_trip(low) - middle))
+      // A negative memory can leave a 1 after a 1 standing for a split point up to the memory
+      // above the one from above. A positive one leaves only the split unit's own error.
+      if ($abs(rail - middle) > (MEMORY < 0.0 ? -MEMORY : 0.0) + $abs(split_trip(low) - middle))
         `EXPECT(code == nearer, $sformatf("code %0d, the nearer code is %0d", code, nearer));
     end
   endtask

@@ -11,11 +11,11 @@ module tb_search #(
     parameter real SUPPLY_B     = 0.0,
     parameter real MEMORY       = 0.2e-3,
     parameter real KICK         = 0.0,
-    parameter real AVDD_LEVEL   = 1.8,
-    parameter real OFFSET_FIRST = -26.0e-3,
-    parameter real OFFSET_STEP  = 0.1e-3,
-    parameter int  OFFSETS      = 521
+    parameter real AVDD_LEVEL   = 1.8
 );
+
+  // The set's offsets, offset_at(0) to offset_at(OFFSETS - 1), are written by benches/logic.py.
+  `include "offsets.svh"
 
   localparam real PERIOD = 4.0;  // ns, 250 MHz
 
@@ -44,7 +44,7 @@ module tb_search #(
   // CASES
   for (genvar i = 0; i < OFFSETS; i++) begin : cases
     search_case #(
-        .OFFSET(OFFSET_FIRST + i * OFFSET_STEP), .G_N(G_N), .G_P(G_P), .X_N(X_N), .X_P(X_P),
+        .OFFSET(offset_at(i)), .G_N(G_N), .G_P(G_P), .X_N(X_N), .X_P(X_P),
         .R_N(R_N), .R_P(R_P), .SUPPLY_A(SUPPLY_A), .SUPPLY_B(SUPPLY_B), .MEMORY(MEMORY),
         .KICK(KICK)
     ) bench (
@@ -72,14 +72,14 @@ module tb_search #(
   logic       expected_n [OFFSETS];
   logic       sign [OFFSETS];
   logic [3:0] size [OFFSETS];
+  logic       split_answer [OFFSETS];
   realtime    last_rise = 0.0;
   int         started = 0;
 
   task automatic fail(input int i, input string what);
     sequence_failures++;
     if (sequence_failures <= REPORTED_MAX)
-      $display("FAIL offset_mv=%.2f t=%.1f ns: %s", (OFFSET_FIRST + i * OFFSET_STEP) * 1e3,
-               $realtime, what);
+      $display("FAIL offset_mv=%.3f t=%.1f ns: %s", offset_at(i) * 1e3, $realtime, what);
   endtask
 
   `define CHECK(condition, i, what) if ((condition) !== 1'b1) fail(i, what)
@@ -118,9 +118,9 @@ module tb_search #(
   endtask
 
   // One step: the word launched at an edge stands for three cycles, and FLAG is read at the third
-  // edge, which carries the second decision on the word.
-  task automatic step();
-    repeat (3) begin
+  // edge, which carries the second decision on the word. The split step stands for four cycles.
+  task automatic step(input int count);
+    repeat (count) begin
       check_cycle();
       rise();
       if (!cal_seen) armed = 1'b1;
@@ -137,7 +137,7 @@ module tb_search #(
       expected_p[i] = 1'b0;
       expected_n[i] = 1'b0;
     end
-    step();
+    step(3);
 
     for (int i = 0; i < OFFSETS; i++) begin
       sign[i] = flag_seen[i];
@@ -145,7 +145,7 @@ module tb_search #(
     end
     for (int b = 3; b >= 0; b--) begin
       for (int i = 0; i < OFFSETS; i++) expected[i] = word(sign[i], size[i] | (4'd1 << b));
-      step();
+      step(3);
       for (int i = 0; i < OFFSETS; i++)
         if (flag_seen[i] == sign[i]) size[i] = size[i] | (4'd1 << b);
     end
@@ -162,12 +162,15 @@ module tb_search #(
         expected_n[i] = ~sign[i];
       end
     end
-    step();
+    step(3);
+    for (int i = 0; i < OFFSETS; i++) split_answer[i] = flag_seen[i];
+    step(1);
     for (int i = 0; i < OFFSETS; i++) begin
       if (searching[i]) begin
-        searching[i]  = 1'b0;
-        done_state[i] = 1'b1;
-        code_state[i] = word(sign[i], flag_seen[i] == sign[i] ? size[i] + 4'd1 : size[i]);
+        searching[i]    = 1'b0;
+        done_state[i]   = 1'b1;
+        split_answer[i] = split_answer[i] | flag_seen[i];
+        code_state[i]   = word(sign[i], split_answer[i] == sign[i] ? size[i] + 4'd1 : size[i]);
       end
     end
   endtask
@@ -228,7 +231,7 @@ module tb_search #(
     TRIM_SEL = 1'b0;
     TRIM     = 5'b01010;
     CAL      = 1'b1;
-    cycles(20);
+    cycles(22);
     CAL = 1'b0;
     cycles(1);
     TRIM_SEL = 1'b1;
@@ -238,10 +241,10 @@ module tb_search #(
     CAL = 1'b1;
     cycles(1);
     CAL = 1'b0;
-    cycles(18);
+    cycles(19);
     TRIM_SEL = 1'b0;
     TRIM     = 5'b11111;
-    cycles(1);
+    cycles(2);
 
     // results
     if (started != 2) fail(0, $sformatf("%0d searches started, 2 expected", started));
