@@ -8,8 +8,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lahtr import figures  # noqa: E402
-from lahtr.logic import (FIRST_STEP, OFFSET_STEP, OFFSETS, LogicResultError, failure_lines,  # noqa: E402
-                         parameter_sets, parse_reset, parse_set, sweep_start)
+from lahtr.logic import (CORNERS, OFFSETS, LogicResultError, failure_lines, offset_table, offsets,  # noqa: E402
+                         parameter_sets, parse_reset, parse_set)
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "lahtr_cal.sv"
@@ -51,16 +51,17 @@ def main():
     cases = 0
     worst = {}
     corner_failures = {}
-    for corner in FIRST_STEP:
+    for corner in CORNERS:
         worst[corner] = 0.0
         corner_failures[corner] = 0
         sets = parameter_sets(corner)
         for index, parameters in enumerate(sets):
             name = f"search_{corner}_{index}"
-            overrides = {**parameters, "OFFSET_FIRST": sweep_start(index, len(sets)), "OFFSET_STEP": OFFSET_STEP,
-                         "OFFSETS": OFFSETS}
-            flags = [f"-Ptb_search.{key}={value!r}" for key, value in overrides.items()]
-            run(["iverilog", "-g2012", *flags, "-o", f"{name}.vvp", str(BENCHES / "tb_search.sv"),
+            table = folder / name
+            table.mkdir(exist_ok=True)
+            (table / "offsets.svh").write_text(offset_table(offsets(parameters, index, len(sets))))
+            flags = [f"-Ptb_search.{key}={value!r}" for key, value in parameters.items()]
+            run(["iverilog", "-g2012", *flags, "-I", str(table), "-o", f"{name}.vvp", str(BENCHES / "tb_search.sv"),
                  str(BENCHES / "search_case.sv"), str(MODEL), str(RTL)], folder, f"{name}_compile")
             output = run(["vvp", "-n", f"{name}.vvp"], folder, name)
             (folder / f"{name}.vvp").unlink()

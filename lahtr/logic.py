@@ -6,51 +6,101 @@ import math
 import re
 
 
-# PARAMETER RANGES
-# First steps (V, comparator-referred) from the trim bench's local steps at each corner, each
-# widened by the mismatch spread. The per-corner model bench will refine them. The growth, split
-# unit, memory, kick and supply ranges are bounds for the search, not fits.
-FIRST_STEP = {"fs": 1.25e-3, "ss": 1.35e-3, "tt": 1.70e-3, "ff": 1.80e-3, "sf": 2.15e-3}
-STEP_SPREAD = 0.15               # mismatch, either way
-GROWTH = (0.010, 0.014)          # x, a unit over the node's capacitance
-GROWTH_TYPICAL = 0.012
-SPLIT_UNIT = (1.47, 1.53)        # rN and rP, independently
-MEMORY = (-0.45e-3, 0.45e-3)     # V, inside the decision memory row's 0.5 mV
-MEMORY_TYPICAL = 0.2e-3
-KICK = (-1.5e-3, 1.5e-3)         # V for a change of 15 units
-SUPPLY = ((1.71, -5e-3, -0.05), (1.89, -5e-3, 0.05))  # AVDD, a (V/V), b (1/V): both widen the steps
+# PARAMETER SETS
+# Fitted by the model bench (benches/model.py) on the extracted core at each corner; memory from the
+# trim bench's 48 samples at each corner. G and X are each bank's, in the model's law G ln(1/(1 - X n)).
+# sf's DIP bank is linear, and its negative G and X are the fit of that law to steps that don't grow.
+CORNERS = {
+    "tt": {"G_N": 0.0903, "X_N": 0.01829, "G_P": 0.3915, "X_P": 0.004425, "R_N": 1.536, "R_P": 1.443,
+           "memory": (0.0, 0.19e-3), "SUPPLY_A": -0.0003, "SUPPLY_B": 0.029, "AVDD": 1.80},
+    "ss": {"G_N": 0.0995, "X_N": 0.01508, "G_P": 0.1550, "X_P": 0.00950, "R_N": 1.546, "R_P": 1.551,
+           "memory": (0.28e-3, 0.44e-3), "SUPPLY_A": -0.0001, "SUPPLY_B": 0.021, "AVDD": 1.71},
+    "ff": {"G_N": 0.1268, "X_N": 0.01570, "G_P": 1.139, "X_P": 0.001828, "R_N": 1.475, "R_P": 1.414,
+           "memory": (0.03e-3, 0.41e-3), "SUPPLY_A": -0.0003, "SUPPLY_B": 0.129, "AVDD": 1.89},
+    "sf": {"G_N": 0.1483, "X_N": 0.01476, "G_P": -75.35, "X_P": -3.036e-05, "R_N": 1.491, "R_P": 1.415,
+           "memory": (-0.25e-3, 0.17e-3), "SUPPLY_A": -0.0002, "SUPPLY_B": 0.068, "AVDD": 1.71},
+    "fs": {"G_N": 0.0910, "X_N": 0.01467, "G_P": 0.1337, "X_P": 0.00973, "R_N": 1.484, "R_P": 1.527,
+           "memory": (0.13e-3, 0.17e-3), "SUPPLY_A": -0.0001, "SUPPLY_B": -0.016, "AVDD": 1.71},
+}
+STEP_MISMATCH = (0.95, 1.05)  # each bank's G, independently
+SPLIT_SPREAD = 0.03           # R_N and R_P in units, either way, independently
+MEMORY_WIDENING = 0.1e-3      # V, beyond each end of the corner's memory
+KICK = (-1.5e-3, 1.5e-3)      # V for a change of 15 units
+SUPPLY = (1.71, 1.89)         # AVDD of the factorial's sets
+AVDD_NOMINAL = 1.80           # V, where the model's supply terms vanish
+CODE_MAX = 15
 
-# Offsets swept at the comparator, both signs across the trim range. Each set of a corner starts
-# the sweep a further fraction of a step along, so the corner's sets together see a grid nine
-# times finer than one sweep.
-OFFSET_FIRST = -26.0e-3
-OFFSET_STEP = 0.4e-3
-OFFSETS = 131
+# Offsets swept at the comparator, as positions on the code scale from the offset that code +15
+# nulls to the one that code -15 nulls, interpolated between whole codes. Each set of a corner
+# starts a further fraction of a point along, so every bracket's middle is landed on by the
+# typical set and the corner's sets together see a grid ten times finer.
+POINTS_PER_CODE = 4
+OFFSETS = 2 * CODE_MAX * POINTS_PER_CODE + 1
 
 
-def model_parameters(step, growth, split_n, split_p, memory, kick, supply):
-    """Testbench parameters for one set; G is chosen so that the first step is exactly step."""
-    gain = step / math.log(1.0 / (1.0 - growth))
-    avdd, slope_a, slope_b = supply
-    return {"G_N": gain, "G_P": gain, "X_N": growth, "X_P": growth, "R_N": split_n, "R_P": split_p,
-            "MEMORY": memory, "KICK": kick, "AVDD_LEVEL": avdd, "SUPPLY_A": slope_a, "SUPPLY_B": slope_b}
-
-
-def sweep_start(index, count):
-    """First offset of the sweep for set index of count."""
-    return OFFSET_FIRST + OFFSET_STEP * index / count
+def model_parameters(corner, step_n=1.0, step_p=1.0, split_n=0.0, split_p=0.0, memory=None, kick=0.0,
+                     avdd=None):
+    """Testbench parameters for one set of a corner: G scaled, R moved and the rest as given."""
+    fit = CORNERS[corner]
+    low, high = fit["memory"]
+    return {"G_N": fit["G_N"] * step_n, "G_P": fit["G_P"] * step_p, "X_N": fit["X_N"], "X_P": fit["X_P"],
+            "R_N": fit["R_N"] + split_n, "R_P": fit["R_P"] + split_p,
+            "MEMORY": (low + high) / 2.0 if memory is None else memory, "KICK": kick,
+            "AVDD_LEVEL": fit["AVDD"] if avdd is None else avdd,
+            "SUPPLY_A": fit["SUPPLY_A"], "SUPPLY_B": fit["SUPPLY_B"]}
 
 
 def parameter_sets(corner):
-    """The typical set of a corner, then a two-level fractional factorial (2^(7-4)) of its ranges."""
-    step = FIRST_STEP[corner]
-    sets = [model_parameters(step, GROWTH_TYPICAL, 1.5, 1.5, MEMORY_TYPICAL, 0.0, (1.80, 0.0, 0.0))]
+    """The fitted set of a corner at its own supply, a two-level fractional factorial (2^(7-4)) of
+    its variations, and the largest steps at the nominal supply."""
+    low, high = CORNERS[corner]["memory"]
+    memory = (low - MEMORY_WIDENING, high + MEMORY_WIDENING)
+    split = (-SPLIT_SPREAD, SPLIT_SPREAD)
+    sets = [model_parameters(corner)]
     for a, b, c in itertools.product((0, 1), repeat=3):
         levels = (a, b, c, a ^ b, a ^ c, b ^ c, a ^ b ^ c)
-        sets.append(model_parameters(step * (1.0 + STEP_SPREAD * (2 * levels[0] - 1)), GROWTH[levels[1]],
-                                     SPLIT_UNIT[levels[2]], SPLIT_UNIT[levels[3]], MEMORY[levels[4]],
-                                     KICK[levels[5]], SUPPLY[levels[6]]))
+        sets.append(model_parameters(corner, STEP_MISMATCH[levels[0]], STEP_MISMATCH[levels[1]], split[levels[2]],
+                                     split[levels[3]], memory[levels[4]], KICK[levels[5]], SUPPLY[levels[6]]))
+    fit = CORNERS[corner]
+    sets.append(model_parameters(corner, STEP_MISMATCH[1], STEP_MISMATCH[1],
+                                 math.copysign(SPLIT_SPREAD, fit["R_N"] - 1.5),
+                                 math.copysign(SPLIT_SPREAD, fit["R_P"] - 1.5),
+                                 max(memory, key=abs), KICK[1], AVDD_NOMINAL))
     return sets
+
+
+def trim_shift(parameters, code):
+    """The model's trim shift (V) at a whole code, without its split units."""
+    if code >= 0:
+        return parameters["G_N"] * math.log(1.0 / (1.0 - parameters["X_N"] * code))
+    return -parameters["G_P"] * math.log(1.0 / (1.0 + parameters["X_P"] * code))
+
+
+def nulled_offset(parameters, code):
+    """The offset (V) that a code nulls as approached from above, with the divided rail at VREF."""
+    supply = parameters["AVDD_LEVEL"] - AVDD_NOMINAL
+    return -(trim_shift(parameters, code) * (1.0 + parameters["SUPPLY_B"] * supply)
+             + parameters["SUPPLY_A"] * supply + parameters["MEMORY"] / 2.0)
+
+
+def offsets(parameters, index, count):
+    """The OFFSETS offsets (V) of set index of a corner's count, in code order from -15 up."""
+    values = []
+    for point in range(OFFSETS):
+        position = -CODE_MAX + (point + index / count) / POINTS_PER_CODE
+        low = min(math.floor(position), CODE_MAX - 1)
+        below, above = nulled_offset(parameters, low), nulled_offset(parameters, low + 1)
+        values.append(below + (position - low) * (above - below))
+    return values
+
+
+def offset_table(values):
+    """offsets.svh for tb_search: OFFSETS and the constant function offset_at."""
+    lines = [f"localparam int OFFSETS = {len(values)};", "",
+             "function automatic real offset_at(input int index);", "  case (index)"]
+    lines += [f"    {index}: return {value!r};" for index, value in enumerate(values)]
+    lines += ["    default: return 0.0 / 0.0;", "  endcase", "endfunction", ""]
+    return "\n".join(lines)
 
 
 class LogicResultError(RuntimeError):

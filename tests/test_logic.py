@@ -4,8 +4,8 @@ import math
 
 import pytest
 
-from lahtr.logic import (OFFSET_FIRST, OFFSET_STEP, OFFSETS, LogicResultError, failure_lines, parameter_sets,
-                         parse_reset, parse_set, sweep_start)
+from lahtr.logic import (CORNERS, OFFSETS, LogicResultError, failure_lines, nulled_offset, offset_table, offsets,
+                         parameter_sets, parse_reset, parse_set, trim_shift)
 
 SWEEP = """\
 FAIL offset_mv=2.00 t=90.0 ns: residual 1.550 mV at code 0
@@ -66,31 +66,72 @@ def test_a_missing_or_garbled_reset_line_raises(text):
         parse_reset(text)
 
 
-def first_step(parameters, side="N"):
-    return parameters[f"G_{side}"] * math.log(1.0 / (1.0 - parameters[f"X_{side}"]))
+def test_each_bank_has_its_own_law():
+    typical = parameter_sets("tt")[0]
+    assert trim_shift(typical, 0) == 0.0
+    assert trim_shift(typical, 1) * 1e3 == pytest.approx(1.66688, abs=1e-5)
+    assert trim_shift(typical, -1) * 1e3 == pytest.approx(-1.73623, abs=1e-5)
+    assert trim_shift(typical, 15) * 1e3 == pytest.approx(28.9581, abs=1e-4)
+    assert trim_shift(typical, -15) * 1e3 == pytest.approx(-26.8884, abs=1e-4)
 
 
-def test_each_set_has_its_first_step_exactly():
-    typical, *spread = parameter_sets("tt")
-    assert first_step(typical) == pytest.approx(1.70e-3, rel=1e-12)
-    assert first_step(typical, "P") == pytest.approx(1.70e-3, rel=1e-12)
-    steps = sorted({round(first_step(parameters) * 1e6, 3) for parameters in spread})
-    assert steps == pytest.approx([1445.0, 1955.0])
-    assert first_step(parameter_sets("sf")[0]) > first_step(parameter_sets("fs")[0])
+def test_the_linear_bank_keeps_its_step():
+    linear = parameter_sets("sf")[0]
+    steps = [trim_shift(linear, -code) - trim_shift(linear, -code - 1) for code in range(15)]
+    assert steps[0] * 1e3 == pytest.approx(2.2876, abs=1e-4)
+    assert max(steps) / min(steps) < 1.001
 
 
-def test_the_factorial_takes_each_level_equally_often():
-    spread = parameter_sets("ss")[1:]
+def test_a_nulled_offset_takes_the_supply_and_half_the_memory():
+    assert nulled_offset(parameter_sets("tt")[0], 0) * 1e3 == pytest.approx(-0.0475, abs=1e-9)
+    assert nulled_offset(parameter_sets("ss")[0], 0) * 1e3 == pytest.approx(-0.189, abs=1e-9)
+    ff = parameter_sets("ff")[0]
+    assert nulled_offset(ff, 15) * 1e3 == pytest.approx(-(34.05 * (1 + 0.129 * 0.09) - 0.027 + 0.11), abs=2e-3)
+
+
+def test_the_sets_vary_each_bank_on_its_own():
+    fit = CORNERS["ss"]
+    typical, *spread, largest = parameter_sets("ss")
     assert len(spread) == 8
-    for key in ("X_N", "R_N", "R_P", "MEMORY", "KICK", "AVDD_LEVEL"):
-        values = [parameters[key] for parameters in spread]
+    assert (typical["G_N"], typical["G_P"], typical["AVDD_LEVEL"]) == (fit["G_N"], fit["G_P"], 1.71)
+    assert typical["MEMORY"] == pytest.approx(0.36e-3)
+    pairs = {(round(set_["G_N"] / fit["G_N"], 6), round(set_["G_P"] / fit["G_P"], 6)) for set_ in spread}
+    assert pairs == {(0.95, 0.95), (0.95, 1.05), (1.05, 0.95), (1.05, 1.05)}
+    for key in ("R_N", "R_P", "MEMORY", "KICK", "AVDD_LEVEL"):
+        values = [set_[key] for set_ in spread]
         assert len(set(values)) == 2 and values.count(values[0]) == 4, key
-    assert {parameters["MEMORY"] for parameters in spread} == {-0.45e-3, 0.45e-3}
+    assert {round(set_["MEMORY"] * 1e3, 9) for set_ in spread} == {0.18, 0.54}
+    assert {round(set_["R_N"], 9) for set_ in spread} == {1.516, 1.576}
+    assert (largest["G_N"], largest["AVDD_LEVEL"]) == (pytest.approx(fit["G_N"] * 1.05), 1.80)
+    assert largest["MEMORY"] == pytest.approx(0.54e-3)
 
 
-def test_the_sets_of_a_corner_interleave_their_sweeps():
-    starts = [sweep_start(index, 9) for index in range(9)]
-    assert starts[0] == pytest.approx(-26.0e-3)
-    assert all(later > earlier for earlier, later in zip(starts, starts[1:]))
-    assert starts[-1] - starts[0] < OFFSET_STEP
-    assert OFFSET_FIRST + (OFFSETS - 1) * OFFSET_STEP >= 26.0e-3 - 1e-12
+def test_a_corner_not_fitted_raises():
+    with pytest.raises(KeyError):
+        parameter_sets("nokit")
+
+
+def test_the_offsets_run_from_code_minus_15_to_plus_15():
+    typical = parameter_sets("tt")[0]
+    values = offsets(typical, 0, 10)
+    assert len(values) == OFFSETS == 121
+    assert values[0] == pytest.approx(nulled_offset(typical, -15))
+    assert values[60] == pytest.approx(nulled_offset(typical, 0))
+    assert values[-1] == pytest.approx(nulled_offset(typical, 15))
+    assert values[2] == pytest.approx((nulled_offset(typical, -15) + nulled_offset(typical, -14)) / 2)
+    assert values[0] * 1e3 == pytest.approx(26.8409, abs=1e-4)
+    assert all(later < earlier for earlier, later in zip(values, values[1:]))
+
+
+def test_the_sets_of_a_corner_interleave_their_offsets():
+    typical = parameter_sets("tt")[0]
+    firsts = [offsets(typical, index, 10)[0] for index in range(10)]
+    assert all(later < earlier for earlier, later in zip(firsts, firsts[1:]))
+    assert firsts[0] - firsts[-1] < firsts[0] - offsets(typical, 0, 10)[1]
+
+
+def test_the_offset_table_lists_every_offset():
+    table = offset_table([-1.5e-3, 2.25e-3])
+    assert "localparam int OFFSETS = 2;" in table
+    assert "    0: return -0.0015;" in table
+    assert "    1: return 0.00225;" in table
