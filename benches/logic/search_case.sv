@@ -102,6 +102,9 @@ module search_case #(
     real residual;
     real best_residual;
     real middle;
+    real split;
+    real band_low;
+    real band_high;
     int  code;
     int  best;
     int  low;
@@ -139,7 +142,11 @@ module search_case #(
       nearer = (rail - trip(low) <= trip(low + 1) - rail) ? low : low + 1;
       // A negative memory can leave a 1 after a 1 standing for a split point up to the memory
       // above the one from above. A positive one leaves only the split unit's own error.
-      if ($abs(rail - middle) > (MEMORY < 0.0 ? -MEMORY : 0.0) + $abs(split_trip(low) - middle))
+      split     = split_trip(low);
+      band_low  = split < middle ? split : middle;
+      band_high = split + (MEMORY < 0.0 ? -MEMORY : 0.0);
+      band_high = band_high > middle ? band_high : middle;
+      if (rail < band_low || rail > band_high)
         `EXPECT(code == nearer, $sformatf("code %0d, the nearer code is %0d", code, nearer));
     end
   endtask
