@@ -4,7 +4,7 @@ VENV     := .venv/installed
 KLAYOUT_PY := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit layout layout-plot signoff pending droop trimdac-all power-breakdown blocks offset-ranking crossings clean
+.PHONY: test unit layout layout-plot signoff pending droop flow trimdac-all power-breakdown blocks offset-ranking crossings clean
 
 test: unit layout signoff pending
 
@@ -39,6 +39,10 @@ pending:
 droop: $(VENV) layout
 	signoff sim signoff/lahtr.toml droop --corner tt
 	$(PY) tools/plot_droop.py build/signoff/lahtr.sim.droop/spec/droop/tt build/droop_tt.png
+
+# The trim search logic through the OpenROAD flow (sky130hd): slack at the slow and fast corners and the router's violations.
+flow: $(VENV)
+	signoff sim signoff/lahtr.toml flow --corner tt
 
 # Longer records, outside CI (results recorded in README.md, Results at typical).
 trimdac-all: $(VENV) layout
