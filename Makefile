@@ -4,7 +4,7 @@ VENV     := .venv/installed
 KLAYOUT_PY := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit layout layout-plot signoff pending droop flow trimdac-all power-breakdown blocks offset-ranking crossings clean
+.PHONY: test unit layout layout-plot signoff pending droop flow flow-plot trimdac-all power-breakdown blocks offset-ranking crossings clean
 
 test: unit layout signoff pending
 
@@ -43,6 +43,11 @@ droop: $(VENV) layout
 # The trim search logic through the OpenROAD flow (sky130hd): slack at the slow and fast corners and the router's violations.
 flow: $(VENV)
 	signoff sim signoff/lahtr.toml flow --corner tt
+
+# doc/lahtr_cal_routed.png, the routed trim search logic, from a run of the flow in build/flow.
+flow-plot:
+	flow/run.sh build/flow
+	$(KLAYOUT_PY) tools/plot_layout.py build/flow/results/sky130hd/lahtr_cal/base/6_final.gds doc/lahtr_cal_routed.png 600
 
 # Longer records, outside CI (results recorded in README.md, Results at typical).
 trimdac-all: $(VENV) layout
