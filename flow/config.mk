@@ -10,7 +10,7 @@ export SDC_FILE           = $(FLOW_SOURCE)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # SLOW AND FAST CORNERS
-KIT_LIB          = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+KIT_LIB               = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
@@ -25,6 +25,3 @@ export PLACE_DENSITY     = 0.55
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT    = 100
-
-# No equivalence or LEC run; the logic bench checks function
-export EQUIVALENCE_CHECK = 0
