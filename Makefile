@@ -4,7 +4,7 @@ VENV     := .venv/installed
 KLAYOUT_PY := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit layout layout-plot signoff pending droop trimdac-all power-breakdown blocks offset-ranking crossings model-records clean
+.PHONY: test unit layout layout-plot signoff pending droop flow flow-plot trimdac-all power-breakdown blocks offset-ranking crossings model-records clean
 
 test: unit layout signoff pending
 
@@ -39,6 +39,15 @@ pending:
 droop: $(VENV) layout
 	signoff sim signoff/lahtr.toml droop --corner tt
 	$(PY) tools/plot_droop.py build/signoff/lahtr.sim.droop/spec/droop/tt build/droop_tt.png
+
+# The trim search logic through the OpenROAD flow (sky130hd): slack at the slow and fast corners and the router's violations.
+flow: $(VENV)
+	signoff sim signoff/lahtr.toml flow --corner tt
+
+# doc/lahtr_cal_routed.png, the routed trim search logic, from a run of the flow in build/flow.
+flow-plot:
+	flow/run.sh build/flow
+	$(KLAYOUT_PY) tools/plot_layout.py build/flow/results/sky130hd/lahtr_cal/base/6_final.gds doc/lahtr_cal_routed.png 600
 
 # Longer records, outside CI (results recorded in README.md, Results at typical).
 trimdac-all: $(VENV) layout
