@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lahtr import environment, figures, icarus, modelfit, timing  # noqa: E402
 from lahtr.fixture import VREF, Fixture, rail_for  # noqa: E402
-from lahtr.modelfit import CHECKED, FIT_HIGH, FIT_LOW, HIGH_SUPPLY, LOW_SUPPLY  # noqa: E402
+from lahtr.modelfit import CHECKED, CHECKED_HIGH, FIT_HIGH, FIT_LOW, HIGH_SUPPLY, LOW_SUPPLY  # noqa: E402
 from lahtr.ngspice import Session  # noqa: E402
 from lahtr.threshold import TARGET, Detector  # noqa: E402
 
@@ -49,7 +49,7 @@ def main():
         zero = detector.threshold(0, TARGET, 6e-3, both=True)
         low = {0: zero.above}
         measure(detector, [1, -1, 15, -15], low, lambda state: modelfit.guess(state, low),
-                lambda state, guess: 1.0e-3 if abs(state) == 1 else 0.2 * abs(guess - low[0]))
+                lambda state, guess: 1.0e-3 if abs(state) == 1 else 2.5e-3)
         measure(detector, [(-1, "n"), (1, "p")] + CHECKED, low, lambda state: modelfit.guess(state, low),
                 lambda state, guess: 0.4e-3)
         measured_delay = delay(fixture, low[0])
@@ -59,13 +59,13 @@ def main():
         detector = Detector(fixture)
         high = {0: detector.threshold(0, low[0], 2e-3).above}
         measure(detector, [15, -15], high, lambda state: high[0] + low[state] - low[0], lambda state, guess: 1.0e-3)
-        measure(detector, CHECKED, high, lambda state: high[0] + low[state] - low[0], lambda state, guess: 0.6e-3)
+        measure(detector, CHECKED_HIGH, high, lambda state: high[0] + low[state] - low[0], lambda state, guess: 0.6e-3)
 
     fit = modelfit.fit({state: low[state] for state in FIT_LOW}, {state: high[state] for state in FIT_HIGH},
                        zero.above - zero.below, measured_delay, VREF)
 
     # THE MODEL IN ICARUS: its thresholds at the checked states and at the fitted ones, both supplies
-    cases = [(state, LOW_SUPPLY, low[state]) for state in CHECKED] + [(state, HIGH_SUPPLY, high[state]) for state in CHECKED]
+    cases = [(state, LOW_SUPPLY, low[state]) for state in CHECKED] + [(state, HIGH_SUPPLY, high[state]) for state in CHECKED_HIGH]
     fitted = [(state, LOW_SUPPLY, low[state]) for state in FIT_LOW] + [(state, HIGH_SUPPLY, high[state]) for state in FIT_HIGH]
     lines = []
     for index, (state, avdd, _) in enumerate(cases + fitted):

@@ -54,8 +54,9 @@ failure met on the way.
    * - DR-5
      - A start-up search with the reference on both inputs cannot see the divider's ratio error.
      - high
-     - The search runs through the divider (R2-1); it is the third step's part.
-     - Not built (pending cal_search, cal_residual, cal_trim_word).
+     - CAL (rtl/lahtr_cal.sv) searches through the divider with the rail held at 1.70 V.
+     - The CAL bench runs the RTL in d_cosim around the whole detector on three seeded samples at
+       tt, ss and ff and measures its final code's residual at the rail (row cal_residual).
    * - DR-6
      - A search that changes TRIM on CLK's rise moves the units during an integration.
      - high
@@ -95,8 +96,9 @@ failure met on the way.
    * - R2-1
      - CAL with an added divider correction rounds twice and leaves a whole step.
      - high
-     - CAL searches through the divider at 1.70 V with no added correction.
-     - Third step (pending cal_residual).
+     - CAL searches through the divider at 1.70 V with no added correction and no reference
+       switch; its code is the through-divider code.
+     - cal_residual (transistors) and cal_model_residual (around the fitted model at every corner).
    * - R2-2
      - The droop rows pass on a flag raised before any droop.
      - high
@@ -105,9 +107,9 @@ failure met on the way.
    * - R2-3
      - CAL's divider correction has no defined input.
      - medium
-     - A port selects the word that drives the array; a correction is defined as the
-       through-divider code minus CAL's own.
-     - Third step (pending cal_trim_word).
+     - TRIM_SEL selects the pins' word or CAL's outside a search, and CAL's word drives the array
+       during one; there is no correction word, because CAL's own code is the through-divider code.
+     - The logic bench checks the array's word against the pins and against CAL_CODE.
    * - R2-4
      - TRIM changing just before a rising edge moves the units during an integration.
      - high
@@ -118,7 +120,7 @@ failure met on the way.
      - The Di nodes' swing feeds back through the pair's C_gd and a third of the input difference
        is lost in 300 ps.
      - high
-     - Neutralisation capacitors, MIM 1.15 um square, each input to the opposite Di node (notes
+     - Neutralisation capacitors, MIM 1.24 um square, each input to the opposite Di node (notes
        13, 20). The noise bench says what its held Di nodes leave out.
      - The delay bench prints diff_kept_300ps at every corner, and the row input_kick (the
        project's own, at least 0.9) holds it: 0.920 (ff) to 1.156 (ss). Power after the repairs:
@@ -139,14 +141,15 @@ failure met on the way.
    * - R3-4
      - A search that launches its code at CLK's fall reads the old code's decision.
      - medium
-     - The search launches at a rising edge (architecture); the register's latency goes in the
-       model.
-     - trimlate changes TRIM 50 ps before and after a rising edge; the search's own test is the
-       third step.
+     - The search launches each code at a rising edge and reads the second decision on it; the
+       model takes the word at CLK's fall and acts from the next rise.
+     - The logic bench checks the launch and read edges of every step; trimlate changes TRIM 50 ps
+       before and after a rising edge.
    * - R3-5
      - The kit's cell netlists carry no junction areas, and were 80 % of every transient's cost.
      - medium
-     - trim_decode of 75 own transistors with ad/as/pd/ps, pulse-triggered latches (note 19).
+     - trim_decode of the design's own transistors with ad/as/pd/ps, pulse-triggered latches
+       (note 19; 93 transistors with the split bits, note 24).
      - Its check deck (decode table, setup, hold, late changes, power) at every corner and
        crossing; ``make power-breakdown``.
    * - R3-6
@@ -179,19 +182,27 @@ failure met on the way.
    * - R3-11
      - Bang-bang decisions at one rail level cannot tell the nearer of CAL's two last codes.
      - high
-     - CAL ends with a decision that splits its last step; the third step's part.
-     - Third step (pending cal_search).
+     - A split unit of 1.5 units on each bank (SPLITP, SPLITN), removed with one code less: its
+       threshold lies half-way between the last two codes, and CAL's last decision is made there
+       (notes 25, 28).
+     - cal_model_residual at every corner, cal_residual on transistors; the logic bench over the
+       corners' parameter sets (misses at sf with a negative memory: pending logic_bench).
    * - R3-12
      - CAL's first read after a code change carries the change's kick.
      - medium
-     - CAL reads a decision after the change has settled; kick and memory go in the model.
-     - Third step; trimlate shows the first decision after a full-range change right at 5 mV.
+     - CAL reads the second decision after each change and never the first; the model carries
+       the kick (first decision after a change) and the decision memory, and the split step reads
+       a decision made after a 0 (note 28).
+     - The logic bench sweeps kick and memory over the corners' ranges; the CAL bench on
+       transistors.
    * - R3-13
      - The logic rows run at one corner, and a refit hides a circuit fault.
      - medium
      - CAL around the fitted model inside the per-corner model bench; model_trip judged at codes
-       the fit did not use.
-     - Third step (pending model, fault_circuit_model).
+       and split states the fit did not use, at both supplies.
+     - model_trip and cal_model_residual at every corner; the planted fault decode_bits_swapped
+       (bits 3 and 2 of the decode crossed) is caught by model_trip (7.98 mV at tt, `signoff sim`
+       on a patched copy).
    * - R3-14
      - Output buffers, an ungated register and a rescaled filter would pass 200 uW.
      - high

@@ -13,7 +13,7 @@ CODE = ["code4", "code3", "code2", "code1", "code0"]
 RESET_END = 1.0e-9
 CAL_START = rise_time(1) + 0.5e-9  # high from here to the third rising edge: the search starts at the second
 CAL_END = rise_time(3) + 0.5e-9
-DECISIONS = 23  # the search takes 19 rising edges from the one that starts it
+DECISIONS = 25  # the search takes 19 or 20 rising edges from the one that starts it
 SOURCES = ["benches/cal/cal_cosim.sv", "rtl/lahtr_cal.sv"]
 
 

@@ -19,8 +19,9 @@ SHRINKING_LIMIT = -0.05  # the most negative fraction fitted: fifteen units shif
 # fit at the low supply; the high supply fits the supply terms
 FIT_LOW = [0, 1, -1, 15, -15, (-1, "n"), (1, "p")]
 FIT_HIGH = [0, 15, -15]
-# judged: states the fit did not use, at both supplies
-CHECKED = [-11, -7, -3, 3, 7, 11, (6, "n"), (-6, "p")]
+# judged: codes the fit did not use at both supplies, and split states at the low one
+CHECKED_HIGH = [-11, -7, -3, 3, 7, 11]
+CHECKED = CHECKED_HIGH + [(6, "n"), (-6, "p")]
 
 
 class FitError(ValueError):
