@@ -8,10 +8,12 @@ with a 0.935 V reference by a double-tail latched comparator. Its offset is trim
 MOS capacitors off the comparator's integration nodes (removal polarity: code 0 = every unit on),
 behind a replica of the divider's RC network on the reference input.
 
-Every block is on transistors. The comparator core is drawn (layout/core.py) and every row is
-judged on its extraction; the other blocks are schematics with estimated wire loads. The
-real-number model, the start-up trim search and the datasheet are to come (`signoff/pending` lists
-all that is not met or not built).
+Every analog block is on transistors. The comparator core is drawn (layout/core.py) and every row
+is judged on its extraction; the other blocks are schematics with estimated wire loads. Beside the
+analog macro, a start-up trim search (CAL, rtl/lahtr_cal.sv) finds the trim code by itself and goes
+through the kit's OpenROAD flow (flow/), and a real-number SystemVerilog model (model/lahtr.sv) is
+fitted to the transistors at every corner. The datasheet for a user of the IP is
+[doc/datasheet.md](doc/datasheet.md); `signoff/pending` lists all that is not met.
 
 ## Block diagram
 
@@ -23,10 +25,13 @@ all that is not met or not built).
  VREF  ----------------| ref_filter|------>|  trim_array x2 on DIP and DIN            |  OUTP  | inverters, |
                        | (replica) |  INN  |  latch: cross-coupled, PMOS tail         |------->| NAND latch |
                        +-----------+       +------------------------------------------+        +------------+
-                                              ^ CLK_I, CLKB_I          ^ BP[3:0], BN[3:0]
- CLK ------------------------------------> clock_gen --CLK_I--> trim_decode <-- TRIM[4:0]
-  |                                                              (pulsed latches on CLK's fall,
-  +------------------------------------------------------------->  decoded)
+                                              ^ CLK_I, CLKB_I          ^ BP[3:0], BN[3:0], SP, SN
+ CLK ------------------------------------> clock_gen --CLK_I--> trim_decode <-- TRIM[4:0], SPLITP, SPLITN
+  |                                                              (pulsed latches on CLK's fall,    ^
+  +------------------------------------------------------------->  decoded)                          |
+  |                                                                                                  |
+  +--> lahtr_cal (CAL logic, sky130_fd_sc_hd) <-- FLAG, CAL, RST_N, TRIM_SEL, TRIM pins -------------+
+                                              --> CAL_CODE, CAL_DONE
 ```
 
 Blocks, one file each in `circuits/`: `divider`, `ref_filter`, `clock_gen`, `sr_latch`,
@@ -42,12 +47,15 @@ and its reason stand beside it.
 | VREF | in | 0.935 V | reference; the benches drive it from 50 ohm, and the offset figures hold for a source of that order |
 | CLK | in | AVDD CMOS, 250 MHz, 50% | a decision on each rising edge; the benches drive it with 60 ps edges through 100 ohm |
 | TRIM4..TRIM0 | in | AVDD CMOS | sign-magnitude trim code k = -15..+15, TRIM4 = sign (1 = negative); taken at CLK's falling edge and acting from the next rising edge |
+| SPLITP, SPLITN | in | AVDD CMOS | CAL only: 1 removes the split unit (1.5 units) of the DIP (DIN) bank; taken with TRIM; 0 in normal use |
 | FLAG | out | AVDD CMOS | 1 = rail below the threshold; valid 1.5 ns after CLK rises, held until the next decision; high from power-up until the first decision |
 | AVDD, AVSS | supply | 1.71-1.89 V | analog supply and ground |
 
 TRIM timing, from the register's check deck (benches/blocks/trim_decode.sp, schematic): setup
--84 ps and hold 175 ps against CLK's falling edge at tt, at most -71 ps and 231 ps over the
-crossings (a negative setup means the word may still change that long after the edge). A code k
+-84 ps and hold 175 ps against CLK's falling edge at tt, at most -62 ps and 238 ps over the
+crossings (fs cold, ss cold; `tools/crossings.py --benches trim_decode`); the split pins -92 and
+164 ps at tt, at most -73 and 224 ps. A negative setup means the word may still change that long
+after the edge. A code k
 moves the threshold by about +k x 1.8 mV at the comparator (3.3 mV at the rail): a positive code
 raises the trip point. The bank on DIN (reference side) loses units for a positive code, the bank
 on DIP (rail side) for a negative one, so a part whose threshold lies above 1.70 V needs a negative
@@ -56,22 +64,36 @@ the word on the pins.
 
 ## Design
 
-- **Neutralised first stage.** A MIM capacitor of 1.15 um square couples each input to the
+- **Neutralised first stage.** A MIM capacitor of 1.24 um square couples each input to the
   opposite integration node. As the nodes part during the integration, the pair's gate-drain
   capacitance would pull the input of the side that falls first, and a third of the input
-  difference was lost in the first 300 ps; with the capacitors the difference is kept
-  (diff_kept_300ps 0.92-1.16 over the corners, extracted core). The same path carried the
-  previous decision's kick into the next one, and its cancellation took the decision memory at ss
-  from -0.61 mV to under 0.35 mV.
+  difference was lost in the first 300 ps; with the capacitors the difference is kept. The same
+  path carried the previous decision's kick into the next one, and its cancellation took the
+  decision memory at ss from -0.61 mV to under 0.5 mV. The size trades the kept difference at ff
+  against the memory at ss (doc/design-notes.md, note 23).
 - **Output latch.** The comparator outputs drive two equal inverters, whose load does not depend
   on the state held, and a NAND latch behind them. Q is coupled to AVDD by a 9.7 fF MIM capacitor
   and QB's pull-down is the strong side, so FLAG comes up high (the safe side) during power-up.
 - **Trim register.** One short pulse after each falling edge of CLK, charged from CLK_I through a
-  PMOS gated by CLK, writes five cross-coupled latches through NMOS pull-downs. It cannot form at a
-  rising edge, where CLK_I is still low. Each magnitude bit drives its two lines from a shared
-  pull-up, and every low line is held through one path of the same strength at every code. The
-  block has 75 transistors and adds 5.9 uW at tt.
-- **Trim units.** 0.42 x 0.23 um single-finger NMOS gates, binary 1:2:4:8 on each node.
+  PMOS gated by CLK, writes seven cross-coupled latches (five TRIM bits, two split bits) through
+  NMOS pull-downs. It cannot form at a rising edge, where CLK_I is still low. Each magnitude bit
+  drives its two lines from a shared pull-up, and every low line is held through one path of the
+  same strength at every code. The block has 93 transistors.
+- **Trim units.** 0.42 x 0.23 um single-finger NMOS gates, binary 1:2:4:8 on each node, and one
+  split unit of 0.63 x 0.23 um (1.5 units) on each node, on at every code, removed only during
+  CAL's last decision.
+- **Start-up trim search.** CAL (rtl/lahtr_cal.sv) holds the trim array, searches sign and
+  magnitude by successive approximation through the divider with the rail held at 1.70 V, and ends
+  with one decision at the state half-way between its last two codes (one code less with the split
+  unit removed), which tells which of the two is nearer. Each code is launched at a rising edge and
+  read on the second decision after it, so the change's kick never reaches a read decision. The
+  datasheet has the sequence and the ports.
+- **Model.** model/lahtr.sv has the macro's ports (VSENSE, VREF and AVDD as reals) and reads like
+  its equations: the trip level VREF + offset + gN ln(1/(1 - xN nN)) - gP ln(1/(1 - xP nP)) with nN,
+  nP the units removed from each node (split units included), a supply term, the decision memory
+  and the kick of a code change, the input filter, the register's latency and the decision delay.
+  benches/model.py fits it on the transistors at each corner and judges it where the fit did not
+  look.
 
 The design has no feedback amplifier and no self-biased block: the comparator is clocked and
 dynamic, the divider and the replica are passive, and the clock buffers and logic are static CMOS.
@@ -267,6 +289,10 @@ pinned Python environment in `.venv` first.
   with `requirements.txt`, GNU make and patch.
 - KLayout's Python module, in the machine's `$PYTHON_EXE` (/opt/eda/bin/python3 when unset), which
   draws the core and its picture; Magic and Netgen, which signoff runs for DRC, LVS and extraction.
+- Icarus Verilog (iverilog, vvp) for the model and logic benches, and ngspice's d_cosim code model
+  with its Icarus library (ivlng) for the CAL bench on transistors.
+- OpenROAD-flow-scripts at `$FLOW_HOME` (/opt/orfs/flow when unset) with OpenROAD, OpenSTA and Yosys,
+  for the flow bench (sky130hd).
 
 ## Layout of the repository
 
@@ -275,6 +301,8 @@ pinned Python environment in `.venv` first.
 - `lahtr/` the measurement package (waveforms, searches, the testbench fixture, the ngspice
   session, the kit's headers, mismatch and crossings); `tests/` its tests, with `tests/cases/`
   (inputs written here) and `tests/faults/` (planted faults: patches applied to a copy by signoff);
-- `signoff/` the configurations, the locked limits and the pending list; `doc/` the design notes,
-  the review table (design_review.rst) and the records of the longer runs; `tools/` the power
-  breakdown, the offset ranking, the crossings and the plots.
+- `rtl/` the start-up trim search (SystemVerilog); `model/` the real-number model; `flow/` the
+  OpenROAD configuration, constraints and run script of the search;
+- `signoff/` the configurations, the locked limits and the pending list; `doc/` the datasheet, the
+  design notes, the review table (design_review.rst) and the records of the longer runs; `tools/`
+  the power breakdown, the offset ranking, the crossings, the model's records and the plots.

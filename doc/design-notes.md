@@ -637,3 +637,17 @@ the spread over the corners is wider than the capacitor's own 11 %.
 - Fix: the CAL bench runs the search in one transient, then measures its code's threshold on the
   plain testbench deck, and checks that both decks drew the same mismatch (every device's value).
   benches/cal/cal_cosim.sv sets a 1 ps timescale.
+
+## 29. The search through the stock flow
+- Symptom: the first routed search missed setup at the slow corner by 1.36 ns (ss, 100 C, 1.60 V,
+  5% derate; `signoff sim signoff/lahtr.toml flow`). Hold (+0.24 ns) and routing (0 violations)
+  were met.
+- Cause: TRIM_ARRAY left through a select and a mux after the registers and had half a cycle to
+  reach the analog register at CLK's fall, behind a clock tree of 0.57-0.63 ns. The TRIM and
+  TRIM_SEL pins passed straight through to it, and FLAG (valid 1.5 ns after the rise) reached the
+  next code through about nine gates.
+- Fix: see note 28 for the restructured search. Flow facts met on the way: ORFS hands the SDC's
+  period to ABC unconverted (4.0 read as 4 ps), so synthesis maps for speed whatever the SDC says;
+  pin access is about half the flow's CPU and runs twice; a fixed 60 x 60 um die overflowed after
+  resizing (DPL-0036), so the die is set by utilisation (35 %); the kit has no slow Liberty at
+  1.71 V, so the slow corner is ss_100C_1v60, below the supply's range.
