@@ -20,120 +20,127 @@ module lahtr_cal (
     SPLIT
   } state_t;
 
-  state_t     state;
-  logic [1:0] cycle;     // 0..2 within a step, 0..3 in the split step
-  logic       armed;     // CAL seen low since the last start
-  logic       sign;      // 1 = the code goes negative
-  logic [3:0] magnitude; // kept bits, with the bit on trial
-  logic [3:0] trial;     // one-hot bit on trial
-  logic [4:0] code;
-  logic       split_p;
-  logic       split_n;
-  logic       split_first; // the split step's decision read at its third edge
+  // Every register but armed, with IDLE and all else zero as the reset value.
+  typedef struct packed {
+    state_t     state;
+    logic [1:0] cycle;       // 0..2 within a step, 0..3 in the split step
+    logic       sign;        // 1 = the code goes negative
+    logic [3:0] magnitude;   // kept bits, with the bit on trial
+    logic [3:0] trial;       // one-hot bit on trial
+    logic [4:0] code;
+    logic       split_p;
+    logic       split_n;
+    logic       split_first; // the split step's decision read at its third edge
+    logic       done;
+    logic [4:0] trim_array;
+  } search_t;
+
+  search_t search;
+  search_t if_zero;
+  search_t if_one;
+  logic    armed;            // CAL seen low since the last start
 
   // Sign-magnitude word, a zero magnitude always as +0.
   function automatic logic [4:0] word(input logic negative, input logic [3:0] size);
     return {negative & (size != 4'd0), size};
   endfunction
 
-  // DECISION AT THE STEP'S LAST EDGE
-  logic       sample;
-  logic       agree;
-  logic       split_answer;
-  logic [3:0] kept;
-  logic [3:0] final_size;
+  // NEXT REGISTERS FOR ONE VALUE OF FLAG
+  function automatic search_t advance(input search_t now, input logic flag, input logic start,
+                                      input logic select, input logic [4:0] pins);
+    search_t    next;
+    logic       sample;
+    logic [3:0] kept;
+    logic       answer;
+    logic [3:0] size;
 
-  assign sample       = (state == SPLIT) ? (cycle == 2'd3) : (state != IDLE) && (cycle == 2'd2);
-  assign agree        = (FLAG == sign);
-  assign split_answer = split_first | FLAG;
-  assign kept         = agree ? magnitude : (magnitude & ~trial);
-  assign final_size   = (split_answer == sign) ? magnitude + 4'd1 : magnitude;
+    next   = now;
+    sample = (now.state == SPLIT) ? (now.cycle == 2'd3) : (now.cycle == 2'd2);
+    kept   = (flag == now.sign) ? now.magnitude : (now.magnitude & ~now.trial);
+    answer = now.split_first | flag;
+    size   = (answer == now.sign) ? now.magnitude + 4'd1 : now.magnitude;
 
-  // SEARCH REGISTERS
+    if (now.state == IDLE) begin
+      if (start) begin
+        next       = '0;
+        next.state = SIGN;
+      end
+    end else if (!sample) begin
+      next.cycle = now.cycle + 2'd1;
+      if (now.state == SPLIT && now.cycle == 2'd2) next.split_first = flag;
+    end else begin
+      next.cycle = 2'd0;
+      case (now.state)
+        SIGN: begin
+          next.state     = MAGNITUDE;
+          next.sign      = flag;
+          next.magnitude = 4'b1000;
+          next.trial     = 4'b1000;
+          next.code      = word(flag, 4'b1000);
+        end
+
+        MAGNITUDE: begin
+          if (now.trial != 4'b0001) begin
+            next.magnitude = kept | (now.trial >> 1);
+            next.trial     = now.trial >> 1;
+            next.code      = word(now.sign, kept | (now.trial >> 1));
+          end else if (kept == 4'd15) begin
+            next.state     = IDLE;
+            next.magnitude = kept;
+            next.code      = word(now.sign, kept);
+            next.done      = 1'b1;
+          end else begin
+            // Half-way state: the split unit on the side that the sign trims, with code m-1,
+            // or with code 1 on the other side for m = 0.
+            next.state     = SPLIT;
+            next.magnitude = kept;
+            next.code      = (kept == 4'd0) ? {~now.sign, 4'd1} : word(now.sign, kept - 4'd1);
+            next.split_n   = ~now.sign;
+            next.split_p   = now.sign;
+          end
+        end
+
+        // The split step holds one cycle more and answers 1 if either of its last two decisions
+        // is 1. A 0 leaves the next decision approached from above, and with a positive memory a
+        // 1 made after a 1 lies below the split point as approached from above too.
+        default: begin
+          next.state     = IDLE;
+          next.magnitude = size;
+          next.code      = word(now.sign, size);
+          next.split_p   = 1'b0;
+          next.split_n   = 1'b0;
+          next.done      = 1'b1;
+        end
+      endcase
+    end
+
+    next.trim_array = (next.state != IDLE || select) ? next.code : pins;
+    return next;
+  endfunction
+
+  // FLAG LAST
+  // FLAG comes late in the cycle, so both outcomes are worked out from registers and pins, and
+  // FLAG only picks one of them.
+  assign if_zero = advance(search, 1'b0, CAL && armed, TRIM_SEL, TRIM);
+  assign if_one  = advance(search, 1'b1, CAL && armed, TRIM_SEL, TRIM);
+
+  // REGISTERS
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
-      state     <= IDLE;
-      cycle     <= 2'd0;
-      armed     <= 1'b1;
-      sign      <= 1'b0;
-      magnitude <= 4'd0;
-      trial     <= 4'd0;
-      code      <= 5'd0;
-      split_p   <= 1'b0;
-      split_n   <= 1'b0;
-      split_first <= 1'b0;
-      CAL_DONE  <= 1'b0;
+      search <= '0;
+      armed  <= 1'b1;
     end else begin
+      search <= FLAG ? if_one : if_zero;
       if (!CAL) armed <= 1'b1;
-
-      if (state == IDLE) begin
-        if (CAL && armed) begin
-          state     <= SIGN;
-          cycle     <= 2'd0;
-          armed     <= 1'b0;
-          sign      <= 1'b0;
-          magnitude <= 4'd0;
-          trial     <= 4'd0;
-          code      <= 5'd0;
-          CAL_DONE  <= 1'b0;
-        end
-      end else if (!sample) begin
-        cycle <= cycle + 2'd1;
-        if (state == SPLIT && cycle == 2'd2) split_first <= FLAG;
-      end else begin
-        cycle <= 2'd0;
-        case (state)
-          SIGN: begin
-            state     <= MAGNITUDE;
-            sign      <= FLAG;
-            magnitude <= 4'b1000;
-            trial     <= 4'b1000;
-            code      <= word(FLAG, 4'b1000);
-          end
-
-          MAGNITUDE: begin
-            if (trial != 4'b0001) begin
-              magnitude <= kept | (trial >> 1);
-              trial     <= trial >> 1;
-              code      <= word(sign, kept | (trial >> 1));
-            end else if (kept == 4'd15) begin
-              state     <= IDLE;
-              magnitude <= kept;
-              code      <= word(sign, kept);
-              CAL_DONE  <= 1'b1;
-            end else begin
-              // Half-way state: the split unit on the side that the sign trims, with code m-1,
-              // or with code 1 on the other side for m = 0.
-              state     <= SPLIT;
-              magnitude <= kept;
-              code      <= (kept == 4'd0) ? {~sign, 4'd1} : word(sign, kept - 4'd1);
-              split_n   <= ~sign;
-              split_p   <= sign;
-            end
-          end
-
-          // The split step holds one cycle more and answers 1 if either of its last two decisions
-          // is 1. A 0 leaves the next decision approached from above, and with a positive memory a
-          // 1 made after a 1 lies below the split point as approached from above too.
-          SPLIT: begin
-            state     <= IDLE;
-            magnitude <= final_size;
-            code      <= word(sign, final_size);
-            split_p   <= 1'b0;
-            split_n   <= 1'b0;
-            CAL_DONE  <= 1'b1;
-          end
-
-          default: state <= IDLE;
-        endcase
-      end
+      else if (search.state == IDLE) armed <= 1'b0;
     end
   end
 
   // OUTPUTS
-  assign TRIM_ARRAY = (state != IDLE || TRIM_SEL) ? code : TRIM;
-  assign SPLITP     = split_p;
-  assign SPLITN     = split_n;
-  assign CAL_CODE   = code;
+  assign TRIM_ARRAY = search.trim_array;
+  assign SPLITP     = search.split_p;
+  assign SPLITN     = search.split_n;
+  assign CAL_CODE   = search.code;
+  assign CAL_DONE   = search.done;
 
 endmodule

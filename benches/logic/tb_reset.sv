@@ -45,32 +45,45 @@ module tb_reset;
     $display("UNKNOWN t=%.1f ns %s: %s", $realtime, where, name);
   endtask
 
-  task automatic expect_reset_state(input string where);
+  task automatic expect_reset_state(input string where, input logic [4:0] array);
     if (!(SPLITP === 1'b0 && SPLITN === 1'b0 && CAL_CODE === 5'd0 && CAL_DONE === 1'b0
-          && TRIM_ARRAY === (TRIM_SEL ? 5'd0 : TRIM))) begin
+          && TRIM_ARRAY === array)) begin
       failures++;
       $display("FAIL t=%.1f ns %s: outputs %b %b%b %b %b after reset", $realtime, where,
                TRIM_ARRAY, SPLITP, SPLITN, CAL_CODE, CAL_DONE);
     end
   endtask
 
-  // Both values of TRIM_SEL, with the pins known where they pass to the array.
-  task automatic check_both_selections(input string where);
-    TRIM_SEL = 1'b1;
-    TRIM     = 5'bxxxxx;
-    #0.2;
-    count_unknowns(where);
-    expect_reset_state(where);
-    TRIM_SEL = 1'b0;
-    TRIM     = 5'b10101;
-    #0.2;
-    count_unknowns(where);
-    expect_reset_state(where);
-  endtask
-
   task automatic edges(input int count);
     repeat (count) @(posedge CLK);
     #1.0;
+  endtask
+
+  // Both values of TRIM_SEL, with the pins known where they can be taken. In reset the array
+  // holds code 0 whatever the pins. Once released it takes the pins' word at the next rise and
+  // must not show it before, not even after the fall between.
+  task automatic check_both_selections(input string where);
+    logic released;
+
+    released = RST_N === 1'b1;
+    TRIM_SEL = 1'b1;
+    TRIM     = 5'bxxxxx;
+    if (released) edges(1);
+    else #0.2;
+    count_unknowns(where);
+    expect_reset_state(where, 5'd0);
+
+    TRIM_SEL = 1'b0;
+    TRIM     = 5'b10101;
+    if (released) begin
+      @(negedge CLK);
+      #0.2;
+      count_unknowns({where, ", pins before the next rise"});
+      expect_reset_state({where, ", pins before the next rise"}, 5'd0);
+      edges(1);
+    end else #0.2;
+    count_unknowns(where);
+    expect_reset_state(where, released ? 5'b10101 : 5'd0);
   endtask
 
   // SEQUENCE

@@ -63,6 +63,8 @@ module tb_search #(
   int         sequence_failures = 0;
   logic       armed = 1'b1;
   logic       cal_seen;
+  logic       select_seen;
+  logic [4:0] pins_seen;
   logic       flag_seen [OFFSETS];
   logic       searching [OFFSETS];
   logic       done_state [OFFSETS];
@@ -90,8 +92,10 @@ module tb_search #(
 
   task automatic rise();
     @(posedge CLK);
-    last_rise = $realtime;
-    cal_seen  = CAL;
+    last_rise   = $realtime;
+    cal_seen    = CAL;
+    select_seen = TRIM_SEL;
+    pins_seen   = TRIM;
     for (int i = 0; i < OFFSETS; i++) flag_seen[i] = flag[i];
   endtask
 
@@ -111,8 +115,9 @@ module tb_search #(
                $sformatf("CAL_DONE %b outside a search, %b expected", cal_done[i], done_state[i]));
         `CHECK(cal_code[i] === code_state[i], i,
                $sformatf("CAL_CODE %b outside a search, %b expected", cal_code[i], code_state[i]));
-        `CHECK(trim_array[i] === (TRIM_SEL ? code_state[i] : TRIM), i,
-               $sformatf("TRIM_ARRAY %b outside a search with TRIM_SEL %b", trim_array[i], TRIM_SEL));
+        `CHECK(trim_array[i] === (select_seen ? code_state[i] : pins_seen), i,
+               $sformatf("TRIM_ARRAY %b outside a search with TRIM_SEL %b at the last rise",
+                         trim_array[i], select_seen));
       end
     end
   endtask
@@ -181,24 +186,27 @@ module tb_search #(
       done_state[i] = 1'b0;
       code_state[i] = 5'd0;
     end
+    // Outside a search the array holds the word chosen at the last rise, so the checks begin
+    // at the first rise after the release.
     wait (RST_N === 1'b1);
+    rise();
     forever begin
-      check_cycle();
-      rise();
       if (!cal_seen) armed = 1'b1;
       else if (armed) begin
         armed = 1'b0;
         started++;
         search();
       end
+      check_cycle();
+      rise();
     end
   end
 
   // LAUNCHES ONLY AT RISING EDGES
   for (genvar i = 0; i < OFFSETS; i++) begin : launches
     always @(trim_array[i] or split_p[i] or split_n[i])
-      if (searching[i] && $realtime - last_rise > 0.05)
-        fail(i, "search word changed away from a rising edge");
+      if (RST_N === 1'b1 && $realtime - last_rise > 0.05)
+        fail(i, "trim word changed away from a rising edge");
   end
 
   // Inputs change 1 ns after a rising edge, away from both edges.
