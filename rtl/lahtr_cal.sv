@@ -13,52 +13,127 @@ module lahtr_cal (
     output logic       CAL_DONE
 );
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     IDLE,
     SIGN,
     MAGNITUDE,
+    LOW,
     SPLIT
   } state_t;
 
-  // Every register but armed, with IDLE and all else zero as the reset value.
+  // Registers at the end of a step, for one value of the decision read there.
   typedef struct packed {
     state_t     state;
-    logic [1:0] cycle;       // 0..2 within a step, 0..3 in the split step
-    logic       sign;        // 1 = the code goes negative
-    logic [3:0] magnitude;   // kept bits, with the bit on trial
-    logic [3:0] trial;       // one-hot bit on trial
+    logic       sign;
+    logic [3:0] magnitude;
+    logic [3:0] trial;
     logic [4:0] code;
+    logic [4:0] split_code;
+  } outcome_t;
+
+  // Every register of the search, with IDLE and all else zero as the reset value.
+  typedef struct packed {
+    state_t     state;
+    logic [1:0] cycle;        // 0..2 within a step, 0..3 in the split state
+    logic       sign;         // 1 = the code goes negative
+    logic [3:0] magnitude;    // kept bits, with the bit on trial
+    logic [3:0] trial;        // one-hot bit on trial
+    logic [4:0] code;
+    logic [4:0] split_code;   // the split state's word, launched after the low state
     logic       split_p;
     logic       split_n;
-    logic       split_first; // the split step's decision read at its third edge
+    logic       split_first;  // the split state's first decision
+    logic       split_second;
     logic       done;
     logic [4:0] trim_array;
   } search_t;
 
-  search_t search;
-  search_t if_zero;
-  search_t if_one;
-  logic    armed;            // CAL seen low since the last start
+  search_t  search;
+  search_t  if_zero;
+  search_t  if_one;
+  outcome_t outcome_zero;     // the step's end after a 0, worked out a cycle ahead
+  outcome_t outcome_one;
+  logic     armed;            // CAL seen low since the last start
 
   // Sign-magnitude word, a zero magnitude always as +0.
   function automatic logic [4:0] word(input logic negative, input logic [3:0] size);
     return {negative & (size != 4'd0), size};
   endfunction
 
-  // NEXT REGISTERS FOR ONE VALUE OF FLAG
-  function automatic search_t advance(input search_t now, input logic flag, input logic start,
-                                      input logic select, input logic [4:0] pins);
-    search_t    next;
-    logic       sample;
+  // STEP ENDS
+  function automatic outcome_t step_end(input search_t now, input logic decision);
+    outcome_t   next;
     logic [3:0] kept;
-    logic       answer;
     logic [3:0] size;
 
-    next   = now;
-    sample = (now.state == SPLIT) ? (now.cycle == 2'd3) : (now.cycle == 2'd2);
-    kept   = (flag == now.sign) ? now.magnitude : (now.magnitude & ~now.trial);
-    answer = now.split_first | flag;
-    size   = (answer == now.sign) ? now.magnitude + 4'd1 : now.magnitude;
+    next = '{now.state, now.sign, now.magnitude, now.trial, now.code, now.split_code};
+    kept = (decision == now.sign) ? now.magnitude : (now.magnitude & ~now.trial);
+    size = (decision == now.sign) ? now.magnitude + 4'd1 : now.magnitude;
+
+    case (now.state)
+      SIGN: begin
+        next.state     = MAGNITUDE;
+        next.sign      = decision;
+        next.magnitude = 4'b1000;
+        next.trial     = 4'b1000;
+        next.code      = {decision, 4'b1000};
+      end
+
+      MAGNITUDE: begin
+        next.magnitude = kept;
+        if (now.trial != 4'b0001) begin
+          next.magnitude = kept | (now.trial >> 1);
+          next.trial     = now.trial >> 1;
+          next.code      = {now.sign, kept | (now.trial >> 1)};
+        end else if (kept == 4'd15) begin
+          next.state = IDLE;
+          next.code  = word(now.sign, kept);
+        end else begin
+          // Low state: a plain code at least two steps below the rail's side of the bracket,
+          // m-2 or -(m+3) down to -15, so that its decision is surely 0.
+          next.state = LOW;
+          if (now.sign) next.code = {1'b1, (kept > 4'd12) ? 4'd15 : kept + 4'd3};
+          else next.code = (kept < 4'd2) ? {1'b1, 4'd2 - kept} : {1'b0, kept - 4'd2};
+
+          // Split state: the split unit on the side that the sign trims, with code m-1, or with
+          // code 1 on the other side for m = 0.
+          next.split_code = (kept == 4'd0) ? {~now.sign, 4'd1} : word(now.sign, kept - 4'd1);
+        end
+      end
+
+      SPLIT: begin
+        next.state     = IDLE;
+        next.magnitude = size;
+        next.code      = word(now.sign, size);
+      end
+
+      default: ;
+    endcase
+    return next;
+  endfunction
+
+  // NEXT REGISTERS FOR ONE VALUE OF FLAG
+  function automatic search_t advance(input search_t now, input outcome_t after_zero,
+                                      input outcome_t after_one, input logic flag, input logic start,
+                                      input logic select, input logic [4:0] pins);
+    search_t  next;
+    outcome_t chosen;
+    logic     answer;
+    logic     sample;
+
+    // The split state's first decision follows the low state's 0, so it is compared from above
+    // but carries the change's kick. It is trusted only where it is 0, and a 1 is confirmed by
+    // either later decision.
+    answer = now.split_first ? (now.split_second | flag) : now.split_second;
+    chosen = ((now.state == SPLIT) ? answer : flag) ? after_one : after_zero;
+
+    next = now;
+    case (now.state)
+      IDLE:    sample = 1'b0;
+      LOW:     sample = 1'b1;
+      SPLIT:   sample = now.cycle == 2'd3;
+      default: sample = now.cycle == 2'd2;
+    endcase
 
     if (now.state == IDLE) begin
       if (start) begin
@@ -67,51 +142,24 @@ module lahtr_cal (
       end
     end else if (!sample) begin
       next.cycle = now.cycle + 2'd1;
-      if (now.state == SPLIT && now.cycle == 2'd2) next.split_first = flag;
+      if (now.state == SPLIT && now.cycle == 2'd1) next.split_first = flag;
+      if (now.state == SPLIT && now.cycle == 2'd2) next.split_second = flag;
+    end else if (now.state == LOW) begin
+      next.state   = SPLIT;
+      next.code    = now.split_code;
+      next.split_p = now.sign;
+      next.split_n = ~now.sign;
     end else begin
-      next.cycle = 2'd0;
-      case (now.state)
-        SIGN: begin
-          next.state     = MAGNITUDE;
-          next.sign      = flag;
-          next.magnitude = 4'b1000;
-          next.trial     = 4'b1000;
-          next.code      = word(flag, 4'b1000);
-        end
-
-        MAGNITUDE: begin
-          if (now.trial != 4'b0001) begin
-            next.magnitude = kept | (now.trial >> 1);
-            next.trial     = now.trial >> 1;
-            next.code      = word(now.sign, kept | (now.trial >> 1));
-          end else if (kept == 4'd15) begin
-            next.state     = IDLE;
-            next.magnitude = kept;
-            next.code      = word(now.sign, kept);
-            next.done      = 1'b1;
-          end else begin
-            // Half-way state: the split unit on the side that the sign trims, with code m-1,
-            // or with code 1 on the other side for m = 0.
-            next.state     = SPLIT;
-            next.magnitude = kept;
-            next.code      = (kept == 4'd0) ? {~now.sign, 4'd1} : word(now.sign, kept - 4'd1);
-            next.split_n   = ~now.sign;
-            next.split_p   = now.sign;
-          end
-        end
-
-        // The split step holds one cycle more and answers 1 if either of its last two decisions
-        // is 1. A 0 leaves the next decision approached from above, and with a positive memory a
-        // 1 made after a 1 lies below the split point as approached from above too.
-        default: begin
-          next.state     = IDLE;
-          next.magnitude = size;
-          next.code      = word(now.sign, size);
-          next.split_p   = 1'b0;
-          next.split_n   = 1'b0;
-          next.done      = 1'b1;
-        end
-      endcase
+      next.cycle      = 2'd0;
+      next.state      = chosen.state;
+      next.sign       = chosen.sign;
+      next.magnitude  = chosen.magnitude;
+      next.trial      = chosen.trial;
+      next.code       = chosen.code;
+      next.split_code = chosen.split_code;
+      next.split_p    = 1'b0;
+      next.split_n    = 1'b0;
+      next.done       = chosen.state == IDLE;
     end
 
     next.trim_array = (next.state != IDLE || select) ? next.code : pins;
@@ -121,16 +169,22 @@ module lahtr_cal (
   // FLAG LAST
   // FLAG comes late in the cycle, so both outcomes are worked out from registers and pins, and
   // FLAG only picks one of them.
-  assign if_zero = advance(search, 1'b0, CAL && armed, TRIM_SEL, TRIM);
-  assign if_one  = advance(search, 1'b1, CAL && armed, TRIM_SEL, TRIM);
+  assign if_zero = advance(search, outcome_zero, outcome_one, 1'b0, CAL && armed, TRIM_SEL, TRIM);
+  assign if_one  = advance(search, outcome_zero, outcome_one, 1'b1, CAL && armed, TRIM_SEL, TRIM);
 
   // REGISTERS
+  // The step's registers stand from its first edge, so the outcomes loaded at its second edge
+  // hold until its end.
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
-      search <= '0;
-      armed  <= 1'b1;
+      search       <= '0;
+      outcome_zero <= '0;
+      outcome_one  <= '0;
+      armed        <= 1'b1;
     end else begin
-      search <= FLAG ? if_one : if_zero;
+      search       <= FLAG ? if_one : if_zero;
+      outcome_zero <= step_end(search, 1'b0);
+      outcome_one  <= step_end(search, 1'b1);
       if (!CAL) armed <= 1'b1;
       else if (search.state == IDLE) armed <= 1'b0;
     end

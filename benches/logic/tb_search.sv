@@ -74,7 +74,8 @@ module tb_search #(
   logic       expected_n [OFFSETS];
   logic       sign [OFFSETS];
   logic [3:0] size [OFFSETS];
-  logic       split_answer [OFFSETS];
+  logic       split_first [OFFSETS];
+  logic       split_second [OFFSETS];
   realtime    last_rise = 0.0;
   int         started = 0;
 
@@ -88,6 +89,12 @@ module tb_search #(
 
   function automatic logic [4:0] word(input logic negative, input logic [3:0] magnitude);
     return {negative && magnitude != 0, magnitude};
+  endfunction
+
+  // Plain code two steps below the rail's side of the bracket, m-2 or -(m+3) down to -15.
+  function automatic logic [4:0] low_word(input logic negative, input logic [3:0] magnitude);
+    if (negative) return {1'b1, magnitude > 4'd12 ? 4'd15 : magnitude + 4'd3};
+    return magnitude < 4'd2 ? {1'b1, 4'd2 - magnitude} : {1'b0, magnitude - 4'd2};
   endfunction
 
   task automatic rise();
@@ -123,7 +130,8 @@ module tb_search #(
   endtask
 
   // One step: the word launched at an edge stands for three cycles, and FLAG is read at the third
-  // edge, which carries the second decision on the word. The split step stands for four cycles.
+  // edge, which carries the second decision on the word. The low state stands for one cycle and
+  // the split state after it for four, with FLAG read at its third, fourth and fifth edges.
   task automatic step(input int count);
     repeat (count) begin
       check_cycle();
@@ -155,27 +163,36 @@ module tb_search #(
         if (flag_seen[i] == sign[i]) size[i] = size[i] | (4'd1 << b);
     end
 
-    // split step, skipped at magnitude 15
+    // low state, skipped at magnitude 15
     for (int i = 0; i < OFFSETS; i++) begin
       if (size[i] == 4'd15) begin
         searching[i]  = 1'b0;
         done_state[i] = 1'b1;
         code_state[i] = word(sign[i], size[i]);
       end else begin
-        expected[i]   = size[i] == 0 ? {~sign[i], 4'd1} : word(sign[i], size[i] - 4'd1);
-        expected_p[i] = sign[i];
-        expected_n[i] = ~sign[i];
+        expected[i] = low_word(sign[i], size[i]);
       end
     end
-    step(3);
-    for (int i = 0; i < OFFSETS; i++) split_answer[i] = flag_seen[i];
+    step(1);
+
+    // split state
+    for (int i = 0; i < OFFSETS; i++) begin
+      expected[i]   = size[i] == 0 ? {~sign[i], 4'd1} : word(sign[i], size[i] - 4'd1);
+      expected_p[i] = sign[i];
+      expected_n[i] = ~sign[i];
+    end
+    step(2);
+    for (int i = 0; i < OFFSETS; i++) split_first[i] = flag_seen[i];
+    step(1);
+    for (int i = 0; i < OFFSETS; i++) split_second[i] = flag_seen[i];
     step(1);
     for (int i = 0; i < OFFSETS; i++) begin
       if (searching[i]) begin
+        logic answer;
+        answer          = split_first[i] ? split_second[i] | flag_seen[i] : split_second[i];
         searching[i]    = 1'b0;
         done_state[i]   = 1'b1;
-        split_answer[i] = split_answer[i] | flag_seen[i];
-        code_state[i]   = word(sign[i], split_answer[i] == sign[i] ? size[i] + 4'd1 : size[i]);
+        code_state[i]   = word(sign[i], answer == sign[i] ? size[i] + 4'd1 : size[i]);
       end
     end
   endtask
@@ -249,7 +266,7 @@ module tb_search #(
     CAL = 1'b1;
     cycles(1);
     CAL = 1'b0;
-    cycles(19);
+    cycles(20);
     TRIM_SEL = 1'b0;
     TRIM     = 5'b11111;
     cycles(2);
