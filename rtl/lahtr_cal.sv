@@ -21,12 +21,9 @@ module lahtr_cal (
     SPLIT
   } state_t;
 
-  // Registers at the end of a step, for one value of the decision read there.
+  // Words at the end of a step, for one value of the decision read there.
   typedef struct packed {
     state_t     state;
-    logic       sign;
-    logic [3:0] magnitude;
-    logic [3:0] trial;
     logic [4:0] code;
     logic [4:0] split_code;
   } outcome_t;
@@ -35,6 +32,7 @@ module lahtr_cal (
   typedef struct packed {
     state_t     state;
     logic [1:0] cycle;        // 0..2 within a step, 0..3 in the split state
+    logic       last;         // the next edge ends the step
     logic       sign;         // 1 = the code goes negative
     logic [3:0] magnitude;    // kept bits, with the bit on trial
     logic [3:0] trial;        // one-hot bit on trial
@@ -66,25 +64,19 @@ module lahtr_cal (
     logic [3:0] kept;
     logic [3:0] size;
 
-    next = '{now.state, now.sign, now.magnitude, now.trial, now.code, now.split_code};
+    next = '{now.state, now.code, now.split_code};
     kept = (decision == now.sign) ? now.magnitude : (now.magnitude & ~now.trial);
     size = (decision == now.sign) ? now.magnitude + 4'd1 : now.magnitude;
 
     case (now.state)
       SIGN: begin
-        next.state     = MAGNITUDE;
-        next.sign      = decision;
-        next.magnitude = 4'b1000;
-        next.trial     = 4'b1000;
-        next.code      = {decision, 4'b1000};
+        next.state = MAGNITUDE;
+        next.code  = {decision, 4'b1000};
       end
 
       MAGNITUDE: begin
-        next.magnitude = kept;
         if (now.trial != 4'b0001) begin
-          next.magnitude = kept | (now.trial >> 1);
-          next.trial     = now.trial >> 1;
-          next.code      = {now.sign, kept | (now.trial >> 1)};
+          next.code = {now.sign, kept | (now.trial >> 1)};
         end else if (kept == 4'd15) begin
           next.state = IDLE;
           next.code  = word(now.sign, kept);
@@ -102,9 +94,8 @@ module lahtr_cal (
       end
 
       SPLIT: begin
-        next.state     = IDLE;
-        next.magnitude = size;
-        next.code      = word(now.sign, size);
+        next.state = IDLE;
+        next.code  = word(now.sign, size);
       end
 
       default: ;
@@ -117,49 +108,53 @@ module lahtr_cal (
                                       input outcome_t after_one, input logic flag, input logic start,
                                       input logic select, input logic [4:0] pins);
     search_t  next;
-    outcome_t chosen;
-    logic     answer;
-    logic     sample;
+    outcome_t   chosen;
+    logic       answer;
+    logic [3:0] kept;
 
     // The split state's first decision follows the low state's 0, so it is compared from above
     // but carries the change's kick. It is trusted only where it is 0, and a 1 is confirmed by
     // either later decision.
     answer = now.split_first ? (now.split_second | flag) : now.split_second;
     chosen = ((now.state == SPLIT) ? answer : flag) ? after_one : after_zero;
+    kept   = (flag == now.sign) ? now.magnitude : (now.magnitude & ~now.trial);
 
     next = now;
-    case (now.state)
-      IDLE:    sample = 1'b0;
-      LOW:     sample = 1'b1;
-      SPLIT:   sample = now.cycle == 2'd3;
-      default: sample = now.cycle == 2'd2;
-    endcase
 
     if (now.state == IDLE) begin
       if (start) begin
         next       = '0;
         next.state = SIGN;
       end
-    end else if (!sample) begin
+    end else if (!now.last) begin
       next.cycle = now.cycle + 2'd1;
+      next.last  = (now.state == SPLIT) ? now.cycle == 2'd2 : now.cycle == 2'd1;
       if (now.state == SPLIT && now.cycle == 2'd1) next.split_first = flag;
       if (now.state == SPLIT && now.cycle == 2'd2) next.split_second = flag;
     end else if (now.state == LOW) begin
       next.state   = SPLIT;
+      next.last    = 1'b0;
       next.code    = now.split_code;
       next.split_p = now.sign;
       next.split_n = ~now.sign;
     end else begin
       next.cycle      = 2'd0;
+      next.last       = chosen.state == LOW;
       next.state      = chosen.state;
-      next.sign       = chosen.sign;
-      next.magnitude  = chosen.magnitude;
-      next.trial      = chosen.trial;
       next.code       = chosen.code;
       next.split_code = chosen.split_code;
       next.split_p    = 1'b0;
       next.split_n    = 1'b0;
       next.done       = chosen.state == IDLE;
+      if (now.state == SIGN) begin
+        next.sign      = flag;
+        next.magnitude = 4'b1000;
+        next.trial     = 4'b1000;
+      end
+      if (now.state == MAGNITUDE) begin
+        next.magnitude = kept | (now.trial >> 1);
+        next.trial     = now.trial >> 1;
+      end
     end
 
     next.trim_array = (next.state != IDLE || select) ? next.code : pins;
