@@ -57,14 +57,16 @@ removed only during CAL's last decision) are driven by CAL and tied low when CAL
 | clock period | 4 ns (250 MHz) | |
 | FLAG valid after CLK rises, 5 mV overdrive | 1.5 ns max | every corner |
 | FLAG held | until the next decision's FLAG | |
-| TRIM setup to CLK's fall | TBD_SETUP | worst of the corners |
-| TRIM hold after CLK's fall | TBD_HOLD | worst of the corners |
-| TRIM latency | a word present at CLK's fall acts from the next rising edge | |
+| TRIM, TRIM_SEL | sampled by lahtr_cal at each rising edge of CLK | timed with up to 1.0 ns from the edge before |
+| TRIM latency | a word sampled at a rising edge is taken by the analog register at the next fall and acts from the rising edge after it | |
+| macro's TRIM4..TRIM0, SPLITP, SPLITN setup / hold to CLK's fall | -84 / 175 ps at tt; -62 / 238 ps worst | analog register's check deck, schematic, crossings |
 | droop to FLAG, rail 1.73 to 1.67 V in 2 ns | two cycles of the crossing (8 ns) max | every corner |
 
-The word on TRIM (or CAL's word) is taken at CLK's falling edge, so it switches the trim units in
-the reset phase, away from a decision. A word launched at a rising edge is taken at the fall 2 ns
-later and acts from the rising edge after that.
+The analog macro takes its trim word at CLK's falling edge, so the trim units switch in the reset
+phase, away from a decision. lahtr_cal drives that word from its own flip-flops, launched at a
+rising edge: CAL's code during and after a search, or the TRIM pins' word sampled at that edge when
+TRIM_SEL is low. A pin word therefore acts from the second rising edge after it is sampled. A
+negative setup of the analog register means the word may still change that long after the fall.
 
 ## Trimming
 
@@ -82,12 +84,15 @@ through the divider, so its code is the through-divider code.
 |---|---|---|---|
 | sign | 3 | code +0 | FLAG of the second decision on it: 1 makes the code negative |
 | magnitude, bits 3 to 0 | 4 x 3 | code +/-(m with the bit on trial) | the second decision: the bit is kept when FLAG equals the sign |
-| split | 4 | the state half-way between the last two codes (one code less, with the split unit of 1.5 units removed) | the second and third decisions: their OR tells which of the two codes is nearer |
+| low | 1 | a plain code at least two steps below the rail's side of the bracket | none: it surely decides 0 |
+| split | 4 | the state half-way between the last two codes (one code less, with the split unit of 1.5 units removed) | D1, D2, D3: the answer D1 ? (D2 or D3) : D2 tells which of the two codes is nearer |
 | done | | CAL_CODE = final code, CAL_DONE high | |
 
 Each code is launched at a rising edge, taken by the register at the fall, decided on at the next
 two rising edges, and read at the third: the first decision after a change carries the change's
-kick and is never read. The split decision reads the third decision as well when the second was 0,
-so that the comparison is always made after a decision of 0, as the residual is defined (threshold
-approached from above); the comparator's decision memory cannot then move the choice. A search
-takes 19 rising edges from the one that starts it (16 when the magnitude reaches 15).
+kick and is never read alone. The comparator's decision memory moves a decision's level by half
+the memory depending on the decision before it, and the residual is defined on the threshold
+approached from above (after a 0). The split step therefore follows a decision that is surely 0,
+trusts its first decision where it is 0, and otherwise takes the first decision that follows a 0 or
+a confirmed 1. A search takes 20 rising edges from the one that starts it (16 when the magnitude
+reaches 15). A search with the magnitude at 15 ends without the split step.

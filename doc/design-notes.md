@@ -638,6 +638,29 @@ the spread over the corners is wider than the capacitor's own 11 %.
   plain testbench deck, and checks that both decks drew the same mismatch (every device's value).
   benches/cal/cal_cosim.sv sets a 1 ps timescale.
 
+## 28. CAL's last decision and the decision memory
+- Symptom: around the model, CAL's residual passed 1.5 mV at sf (logic bench, `signoff sim
+  signoff/lahtr.toml logic`): with the split step reading the second decision on the split state,
+  18 failed checks over wide parameter ranges, residuals 1.51-1.73 mV.
+- Cause: a decision's level is the trip plus memory/2 after a 0 and minus memory/2 after a 1, and
+  the residual is judged from above (after a 0). The split decision's own predecessor decides which
+  of the two levels it meets, so the split point moved by the memory (up to 0.44 mV at ss, -0.25 to
+  +0.17 mV at sf over 48 samples), on top of half a step (up to 2.4 mV at sf) and the split unit's
+  error (R_P 1.41 at sf, 0.27 mV).
+- Attempt 1: read the second decision on the split state only (as first built): the failures above.
+- Attempt 2: hold the split state one cycle more and answer D2 | D3 (if D2 is 0, D3 followed a 0).
+  Right for a memory of 0 or more; with per-corner parameter sets (each bank's fit, memory from the
+  48 samples widened by 0.1 mV) it left 44 failed checks, all at sf with memory -0.35 mV, worst
+  1.74 mV.
+- Attempt 3, kept: one decision on a plain code at least two steps below the rail's side of the
+  bracket, which surely decides 0, then the split state for three decisions D1, D2, D3; the answer
+  is D1 ? (D2 | D3) : D2. D1 follows a 0 but carries the change's kick, so it is trusted only where
+  it is 0 or where a later decision confirms it. The logic bench then has no failed check over 6050
+  cases; the worst residual is 1.178 (tt), 1.030 (ss), 1.421 (ff), 1.496 (sf) and 0.935 mV (fs).
+  The search takes 20 rising edges. The sf figure is 0.004 mV inside the limit: the steps at the
+  top codes of the DIN bank at sf (2.6-2.8 mV) leave almost no room, and a smaller step there would
+  cost trim range.
+
 ## 29. The search through the stock flow
 - Symptom: the first routed search missed setup at the slow corner by 1.36 ns (ss, 100 C, 1.60 V,
   5% derate; `signoff sim signoff/lahtr.toml flow`). Hold (+0.24 ns) and routing (0 violations)
