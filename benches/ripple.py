@@ -41,7 +41,7 @@ def main():
             for code in CODES:
                 fixture.set_codes([code] * len(SIDES))
                 fixture.rail_levels([rail_for(thresholds[code] - side * OVERDRIVE) for side in SIDES])
-                record = fixture.run(len(SIDES))
+                record = fixture.run(len(SIDES), step="50p")  # the thresholds' own grid: at ss 0 wrong and 25.6 ps least margin, 26.3 ps at 20p
                 wanted = [int(side > 0) for side in SIDES]
                 flags = fixture.flags(record, len(SIDES))
                 misses = [index + 1 for index in JUDGED if flags[index] != wanted[index]]

@@ -8,7 +8,7 @@ task automatic decide(input real level, input logic [6:0] earlier, input logic [
   drive(earlier);
   repeat (4) wait_rise();
   drive(state);
-  wait_rise();
+  repeat (PIN_LATENCY + 1) wait_rise();
   #3.4;
   flag = detector_flag;
 endtask

@@ -31,6 +31,7 @@ module tb_cal;
     trim_pins = state[6:2];
   endtask
 
+  localparam int PIN_LATENCY = 1;  // rising edges from a pin word to the register, the search takes the pins' word at a rising edge
   `include "probe.svh"
 
   // From above: the pre-decision one code lower (code -15 is its own).

@@ -20,6 +20,7 @@ module tb_trip;
     pins = state;
   endtask
 
+  localparam int PIN_LATENCY = 0;  // rising edges from a pin word to the register, the model's pins are its register's
   `include "probe.svh"
 
   // CASES: index, the state before, the state, supply (V), guess (V at the comparator)

@@ -596,6 +596,11 @@ the spread over the corners is wider than the capacitor's own 11 %.
 
   1.24 um meets both rows. At the crossings the kept difference is then 0.937 at worst (fs, cold,
   low passives, schematic), where the 1.15 um capacitors gave 0.895.
+- Afterwards the ripple bench's 26 runs of 21 decisions went back to a 50 ps grid, the grid of the
+  thresholds they are judged against: at ss it gives 0 wrong decisions of 252 and a least margin of
+  25.6 ps, against 0 and 26.3 ps at 20 ps, for 71 s of CPU instead of 120 s (`signoff sim
+  signoff/lahtr.toml ripple --corner ss`, extracted core). trimlate, whose TRIM edges fall 50 ps
+  from a clock edge, stays at 20 ps.
 
 ## 24. The trim register stopped writing a 1 at fs, cold
 - Symptom: the model bench at fs could not measure a delay: with code -8 held on the pins for three
