@@ -1,8 +1,4 @@
-"""Plot of the droop bench's four crossing phases at one corner: the rail and FLAG against time.
-
-Usage: python tools/plot_droop.py RUN_FOLDER OUT.png   (RUN_FOLDER holds droop_phase0..3.txt, written
-by benches/droop.sp). The picture is made from a schematic run; its title says so.
-"""
+"""Usage: python tools/plot_droop.py RUN_FOLDER OUT.png (RUN_FOLDER holds droop_phase0..3.txt from benches/droop.sp)."""
 
 import sys
 from pathlib import Path
@@ -33,7 +29,7 @@ def main(folder, out):
     flag_ax.set_xlabel("time (ns)")
     rail_ax.legend(fontsize=7, ncol=4)
     flag_ax.legend(fontsize=7)
-    rail_ax.set_title("Lahtr droop at typical, four crossing phases (schematic; made by tools/plot_droop.py)", fontsize=9)
+    rail_ax.set_title("Lahtr droop at typical, four crossing phases (extracted core; made by tools/plot_droop.py)", fontsize=9)
     rail_ax.set_xlim(15, 35)
     fig.tight_layout()
     Path(out).parent.mkdir(parents=True, exist_ok=True)

@@ -145,10 +145,11 @@ register's pulse included), first stage 66.0, latch 31.1, sr_latch 2.9; 183.3 uW
 
 ## The drawn core
 
-The comparator core is drawn with klayout.db by layout/core.py, 10.4 x 23.1 um, and `make layout`
+The comparator core is drawn with klayout.db by layout/core.py, 10.36 x 24.03 um, and `make layout`
 writes build/layout/core.gds (no GDS is committed). The input pair is a 2 x 2 common centroid with
 shorted dummies at the row ends, the neutralisation capacitors stand symmetrically beside it, the
-trim banks are mirrored about the axis, and DIP and DIN, INP and INN are routed alike.
+trim banks are mirrored about the axis with each bank's split unit below its bit 0, and DIP and
+DIN, INP and INN are routed alike.
 doc/design-notes.md, notes 18 and 20, has the floorplan, the extracted wiring against the removed
 estimates, and what each drawing did to the threshold, the trim step and the power.
 
