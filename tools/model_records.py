@@ -53,12 +53,19 @@ def fitted(corner, temperature=None):
     return {name.upper(): values[name] for name in NAMES}, values["trip_error_mv"]
 
 
+def earlier(state):
+    """The state decided before a test decision from above. Code -15 has no lower code, and its own
+    decisions near the threshold would set the memory term either way, so the split state below it
+    stands in."""
+    return (-15, "p") if state == -15 else Detector(None).plan(state, "above")[0]
+
+
 def thresholds(parameters, cases, folder):
     """The model's thresholds from above (V at the comparator) for [(state, avdd)]."""
     guide = Fit(parameters["OFFSET"], parameters["G_N"], parameters["X_N"], parameters["G_P"], parameters["X_P"],
                 parameters["R_N"], parameters["R_P"], parameters["SUPPLY_A"], parameters["SUPPLY_B"], parameters["MEMORY"],
                 parameters["D5"] * 1e-9)
-    lines = [f"{index} {icarus.state_pins(Detector(None).plan(state, 'above')[0])} {icarus.state_pins(state)} {avdd:.4f} "
+    lines = [f"{index} {icarus.state_pins(earlier(state))} {icarus.state_pins(state)} {avdd:.4f} "
              f"{guide.threshold(state, avdd, VREF):.6f}" for index, (state, avdd) in enumerate(cases)]
     case_file = folder / "cases.txt"
     case_file.write_text("\n".join(lines) + "\n")
@@ -116,10 +123,11 @@ def main():
     supplies = np.round(np.arange(1.71, 1.8901, 0.01), 3)
     figure, axis = plt.subplots(figsize=(6, 3.6))
     supply_rows = []
-    for corner in CORNERS:
+    for number, corner in enumerate(CORNERS):
         for code, style in ((-15, ":"), (0, "-"), (15, "--")):
             values = (thresholds(fits[corner], [(code, avdd) for avdd in supplies], BUILD) - VREF) * 1e3
-            axis.plot(supplies, values - values[len(supplies) // 2], style, lw=1, label=f"{corner} {code:+d}" if code == 0 else None)
+            axis.plot(supplies, values - values[len(supplies) // 2], style, lw=1, color=f"C{number}",
+                      label=corner if code == 0 else None)
             supply_rows.append((corner, code, values[-1] - values[0]))
     axis.set_xlabel("AVDD (V)")
     axis.set_ylabel("threshold from its value at 1.80 V (mV)")
