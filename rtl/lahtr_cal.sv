@@ -13,13 +13,20 @@ module lahtr_cal (
     output logic       CAL_DONE
 );
 
-  typedef enum logic [2:0] {
-    IDLE,
-    SIGN,
-    MAGNITUDE,
-    LOW,
-    SPLIT
+  // One-hot state with a busy flag, so that no path decodes the state register.
+  typedef struct packed {
+    logic busy;               // any state but IDLE
+    logic sign;
+    logic magnitude;
+    logic low;
+    logic split;
   } state_t;
+
+  localparam state_t IDLE      = 5'b00000;
+  localparam state_t SIGN      = 5'b11000;
+  localparam state_t MAGNITUDE = 5'b10100;
+  localparam state_t LOW       = 5'b10010;
+  localparam state_t SPLIT     = 5'b10001;
 
   // Words at the end of a step, for one value of the decision read there.
   typedef struct packed {
@@ -103,6 +110,18 @@ module lahtr_cal (
     return next;
   endfunction
 
+  // NEXT TRIM WORD
+  // The code or the pins as advance leaves them, worked out beside it from the state flags and the
+  // chosen outcome, so that the path to TRIM_ARRAY's flip-flop stays short and the pins enter last.
+  function automatic logic [4:0] trim_word(input search_t now, input outcome_t chosen,
+                                           input logic start, input logic select,
+                                           input logic [4:0] pins);
+    if (!now.state.busy) return start ? 5'd0 : (select ? now.code : pins);
+    if (!now.last) return now.code;
+    if (now.state.low) return now.split_code;
+    return (chosen.state.busy || select) ? chosen.code : pins;
+  endfunction
+
   // NEXT REGISTERS FOR ONE VALUE OF FLAG
   function automatic search_t advance(input search_t now, input outcome_t after_zero,
                                       input outcome_t after_one, input logic flag, input logic start,
@@ -116,22 +135,22 @@ module lahtr_cal (
     // but carries the change's kick. It is trusted only where it is 0, and a 1 is confirmed by
     // either later decision.
     answer = now.split_first ? (now.split_second | flag) : now.split_second;
-    chosen = ((now.state == SPLIT) ? answer : flag) ? after_one : after_zero;
+    chosen = (now.state.split ? answer : flag) ? after_one : after_zero;
     kept   = (flag == now.sign) ? now.magnitude : (now.magnitude & ~now.trial);
 
     next = now;
 
-    if (now.state == IDLE) begin
+    if (!now.state.busy) begin
       if (start) begin
         next       = '0;
         next.state = SIGN;
       end
     end else if (!now.last) begin
       next.cycle = now.cycle + 2'd1;
-      next.last  = (now.state == SPLIT) ? now.cycle == 2'd2 : now.cycle == 2'd1;
-      if (now.state == SPLIT && now.cycle == 2'd1) next.split_first = flag;
-      if (now.state == SPLIT && now.cycle == 2'd2) next.split_second = flag;
-    end else if (now.state == LOW) begin
+      next.last  = now.state.split ? now.cycle == 2'd2 : now.cycle == 2'd1;
+      if (now.state.split && now.cycle == 2'd1) next.split_first = flag;
+      if (now.state.split && now.cycle == 2'd2) next.split_second = flag;
+    end else if (now.state.low) begin
       next.state   = SPLIT;
       next.last    = 1'b0;
       next.code    = now.split_code;
@@ -139,25 +158,25 @@ module lahtr_cal (
       next.split_n = ~now.sign;
     end else begin
       next.cycle      = 2'd0;
-      next.last       = chosen.state == LOW;
+      next.last       = chosen.state.low;
       next.state      = chosen.state;
       next.code       = chosen.code;
       next.split_code = chosen.split_code;
       next.split_p    = 1'b0;
       next.split_n    = 1'b0;
-      next.done       = chosen.state == IDLE;
-      if (now.state == SIGN) begin
+      next.done       = !chosen.state.busy;
+      if (now.state.sign) begin
         next.sign      = flag;
         next.magnitude = 4'b1000;
         next.trial     = 4'b1000;
       end
-      if (now.state == MAGNITUDE) begin
+      if (now.state.magnitude) begin
         next.magnitude = kept | (now.trial >> 1);
         next.trial     = now.trial >> 1;
       end
     end
 
-    next.trim_array = (next.state != IDLE || select) ? next.code : pins;
+    next.trim_array = trim_word(now, chosen, start, select, pins);
     return next;
   endfunction
 
@@ -181,7 +200,7 @@ module lahtr_cal (
       outcome_zero <= step_end(search, 1'b0);
       outcome_one  <= step_end(search, 1'b1);
       if (!CAL) armed <= 1'b1;
-      else if (search.state == IDLE) armed <= 1'b0;
+      else if (!search.state.busy) armed <= 1'b0;
     end
   end
 
