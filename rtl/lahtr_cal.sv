@@ -56,6 +56,7 @@ module lahtr_cal (
   search_t  search;
   search_t  if_zero;
   search_t  if_one;
+  search_t  next_search;
   outcome_t outcome_zero;     // the step's end after a 0, worked out a cycle ahead
   outcome_t outcome_one;
   logic     armed;            // CAL seen low since the last start
@@ -185,6 +186,7 @@ module lahtr_cal (
   // FLAG only picks one of them.
   assign if_zero = advance(search, outcome_zero, outcome_one, 1'b0, CAL && armed, TRIM_SEL, TRIM);
   assign if_one  = advance(search, outcome_zero, outcome_one, 1'b1, CAL && armed, TRIM_SEL, TRIM);
+  assign next_search = FLAG ? if_one : if_zero;
 
   // REGISTERS
   // The step's registers stand from its first edge, so the outcomes loaded at its second edge
@@ -196,7 +198,7 @@ module lahtr_cal (
       outcome_one  <= '0;
       armed        <= 1'b1;
     end else begin
-      search       <= FLAG ? if_one : if_zero;
+      search       <= next_search;
       outcome_zero <= step_end(search, 1'b0);
       outcome_one  <= step_end(search, 1'b1);
       if (!CAL) armed <= 1'b1;
@@ -204,10 +206,21 @@ module lahtr_cal (
     end
   end
 
+  // TRIM REGISTER'S WORD
+  // The word reaches the analog register by CLK's fall, half a cycle after its launch, so it leaves
+  // plain flip-flops, which are faster than those with an asynchronous reset. Reset takes them at
+  // a rising edge of CLK while RST_N is low.
+  logic [6:0] word_out;
+
+  always_ff @(posedge CLK) begin
+    if (!RST_N) word_out <= '0;
+    else word_out <= {next_search.trim_array, next_search.split_p, next_search.split_n};
+  end
+
   // OUTPUTS
-  assign TRIM_ARRAY = search.trim_array;
-  assign SPLITP     = search.split_p;
-  assign SPLITN     = search.split_n;
+  assign TRIM_ARRAY = word_out[6:2];
+  assign SPLITP     = word_out[1];
+  assign SPLITN     = word_out[0];
   assign CAL_CODE   = search.code;
   assign CAL_DONE   = search.done;
 

@@ -59,17 +59,27 @@ module tb_reset;
     #1.0;
   endtask
 
+  // CAL_CODE and CAL_DONE reset at once; the trim word's plain flip-flops at a rising edge in reset.
+  task automatic expect_search_reset(input string where);
+    checks++;
+    if ($isunknown(CAL_CODE)) report_unknown(where, "CAL_CODE");
+    if ($isunknown(CAL_DONE)) report_unknown(where, "CAL_DONE");
+    if (!(CAL_CODE === 5'd0 && CAL_DONE === 1'b0)) begin
+      failures++;
+      $display("FAIL t=%.1f ns %s: CAL_CODE %b CAL_DONE %b at once after reset", $realtime, where, CAL_CODE, CAL_DONE);
+    end
+  endtask
+
   // Both values of TRIM_SEL, with the pins known where they can be taken. In reset the array
-  // holds code 0 whatever the pins. Once released it takes the pins' word at the next rise and
-  // must not show it before, not even after the fall between.
+  // holds code 0 whatever the pins from the first rising edge. Once released it takes the pins'
+  // word at the next rise and must not show it before, not even after the fall between.
   task automatic check_both_selections(input string where);
     logic released;
 
     released = RST_N === 1'b1;
     TRIM_SEL = 1'b1;
     TRIM     = 5'bxxxxx;
-    if (released) edges(1);
-    else #0.2;
+    edges(1);
     count_unknowns(where);
     expect_reset_state(where, 5'd0);
 
@@ -91,10 +101,11 @@ module tb_reset;
     // power-up: every register unknown, RST_N unknown for two edges
     edges(2);
 
-    // asynchronous reset, before any edge sees it
+    // reset asserted: the search's registers at once, the trim word at the next rising edge
     RST_N = 1'b0;
     #0.2;
-    check_both_selections("reset asserted, no edge yet");
+    expect_search_reset("reset asserted, no edge yet");
+    check_both_selections("reset asserted, first edge");
 
     // edges in reset with CAL and FLAG unknown, then each of their values
     edges(2);
@@ -121,6 +132,7 @@ module tb_reset;
     edges(7);
     RST_N = 1'b0;
     #0.2;
+    expect_search_reset("reset during a search, no edge yet");
     check_both_selections("reset during a search");
     CAL = 1'b0;
     edges(2);
