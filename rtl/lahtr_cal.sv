@@ -13,13 +13,20 @@ module lahtr_cal (
     output logic       CAL_DONE
 );
 
-  typedef enum logic [2:0] {
-    IDLE,
-    SIGN,
-    MAGNITUDE,
-    LOW,
-    SPLIT
+  // One-hot state with a busy flag, so that no path decodes the state register.
+  typedef struct packed {
+    logic busy;               // any state but IDLE
+    logic sign;
+    logic magnitude;
+    logic low;
+    logic split;
   } state_t;
+
+  localparam state_t IDLE      = 5'b00000;
+  localparam state_t SIGN      = 5'b11000;
+  localparam state_t MAGNITUDE = 5'b10100;
+  localparam state_t LOW       = 5'b10010;
+  localparam state_t SPLIT     = 5'b10001;
 
   // Words at the end of a step, for one value of the decision read there.
   typedef struct packed {
@@ -49,6 +56,7 @@ module lahtr_cal (
   search_t  search;
   search_t  if_zero;
   search_t  if_one;
+  search_t  next_search;
   outcome_t outcome_zero;     // the step's end after a 0, worked out a cycle ahead
   outcome_t outcome_one;
   logic     armed;            // CAL seen low since the last start
@@ -103,6 +111,18 @@ module lahtr_cal (
     return next;
   endfunction
 
+  // NEXT TRIM WORD
+  // The code or the pins as advance leaves them, worked out beside it from the state flags and the
+  // chosen outcome, so that the path to TRIM_ARRAY's flip-flop stays short and the pins enter last.
+  function automatic logic [4:0] trim_word(input search_t now, input outcome_t chosen,
+                                           input logic start, input logic select,
+                                           input logic [4:0] pins);
+    if (!now.state.busy) return start ? 5'd0 : (select ? now.code : pins);
+    if (!now.last) return now.code;
+    if (now.state.low) return now.split_code;
+    return (chosen.state.busy || select) ? chosen.code : pins;
+  endfunction
+
   // NEXT REGISTERS FOR ONE VALUE OF FLAG
   function automatic search_t advance(input search_t now, input outcome_t after_zero,
                                       input outcome_t after_one, input logic flag, input logic start,
@@ -116,22 +136,22 @@ module lahtr_cal (
     // but carries the change's kick. It is trusted only where it is 0, and a 1 is confirmed by
     // either later decision.
     answer = now.split_first ? (now.split_second | flag) : now.split_second;
-    chosen = ((now.state == SPLIT) ? answer : flag) ? after_one : after_zero;
+    chosen = (now.state.split ? answer : flag) ? after_one : after_zero;
     kept   = (flag == now.sign) ? now.magnitude : (now.magnitude & ~now.trial);
 
     next = now;
 
-    if (now.state == IDLE) begin
+    if (!now.state.busy) begin
       if (start) begin
         next       = '0;
         next.state = SIGN;
       end
     end else if (!now.last) begin
       next.cycle = now.cycle + 2'd1;
-      next.last  = (now.state == SPLIT) ? now.cycle == 2'd2 : now.cycle == 2'd1;
-      if (now.state == SPLIT && now.cycle == 2'd1) next.split_first = flag;
-      if (now.state == SPLIT && now.cycle == 2'd2) next.split_second = flag;
-    end else if (now.state == LOW) begin
+      next.last  = now.state.split ? now.cycle == 2'd2 : now.cycle == 2'd1;
+      if (now.state.split && now.cycle == 2'd1) next.split_first = flag;
+      if (now.state.split && now.cycle == 2'd2) next.split_second = flag;
+    end else if (now.state.low) begin
       next.state   = SPLIT;
       next.last    = 1'b0;
       next.code    = now.split_code;
@@ -139,25 +159,25 @@ module lahtr_cal (
       next.split_n = ~now.sign;
     end else begin
       next.cycle      = 2'd0;
-      next.last       = chosen.state == LOW;
+      next.last       = chosen.state.low;
       next.state      = chosen.state;
       next.code       = chosen.code;
       next.split_code = chosen.split_code;
       next.split_p    = 1'b0;
       next.split_n    = 1'b0;
-      next.done       = chosen.state == IDLE;
-      if (now.state == SIGN) begin
+      next.done       = !chosen.state.busy;
+      if (now.state.sign) begin
         next.sign      = flag;
         next.magnitude = 4'b1000;
         next.trial     = 4'b1000;
       end
-      if (now.state == MAGNITUDE) begin
+      if (now.state.magnitude) begin
         next.magnitude = kept | (now.trial >> 1);
         next.trial     = now.trial >> 1;
       end
     end
 
-    next.trim_array = (next.state != IDLE || select) ? next.code : pins;
+    next.trim_array = trim_word(now, chosen, start, select, pins);
     return next;
   endfunction
 
@@ -166,6 +186,7 @@ module lahtr_cal (
   // FLAG only picks one of them.
   assign if_zero = advance(search, outcome_zero, outcome_one, 1'b0, CAL && armed, TRIM_SEL, TRIM);
   assign if_one  = advance(search, outcome_zero, outcome_one, 1'b1, CAL && armed, TRIM_SEL, TRIM);
+  assign next_search = FLAG ? if_one : if_zero;
 
   // REGISTERS
   // The step's registers stand from its first edge, so the outcomes loaded at its second edge
@@ -177,18 +198,29 @@ module lahtr_cal (
       outcome_one  <= '0;
       armed        <= 1'b1;
     end else begin
-      search       <= FLAG ? if_one : if_zero;
+      search       <= next_search;
       outcome_zero <= step_end(search, 1'b0);
       outcome_one  <= step_end(search, 1'b1);
       if (!CAL) armed <= 1'b1;
-      else if (search.state == IDLE) armed <= 1'b0;
+      else if (!search.state.busy) armed <= 1'b0;
     end
   end
 
+  // TRIM REGISTER'S WORD
+  // The word reaches the analog register by CLK's fall, half a cycle after its launch, so it leaves
+  // plain flip-flops, which are faster than those with an asynchronous reset. Reset takes them at
+  // a rising edge of CLK while RST_N is low.
+  logic [6:0] word_out;
+
+  always_ff @(posedge CLK) begin
+    if (!RST_N) word_out <= '0;
+    else word_out <= {next_search.trim_array, next_search.split_p, next_search.split_n};
+  end
+
   // OUTPUTS
-  assign TRIM_ARRAY = search.trim_array;
-  assign SPLITP     = search.split_p;
-  assign SPLITN     = search.split_n;
+  assign TRIM_ARRAY = word_out[6:2];
+  assign SPLITP     = word_out[1];
+  assign SPLITN     = word_out[0];
   assign CAL_CODE   = search.code;
   assign CAL_DONE   = search.done;
 
