@@ -96,3 +96,53 @@ approached from above (after a 0). The split step therefore follows a decision t
 trusts its first decision where it is 0, and otherwise takes the first decision that follows a 0 or
 a confirmed 1. A search takes 20 rising edges from the one that starts it (16 when the magnitude
 reaches 15). A search with the magnitude at 15 ends without the split step.
+
+## Main curves
+
+The droop response at typical: the rail falls from 1.73 V to 1.67 V in 2 ns at four phases of the
+clock, and FLAG rises within two cycles of the crossing (extracted core, `make droop`, made by
+tools/plot_droop.py).
+
+![Droop at typical](droop_tt.png)
+
+The trim transfer at each corner's own supply and temperature (model fitted on the extracted core,
+`make model-records`). A positive code raises the threshold; the steps grow with the code on the
+DIN bank.
+
+![Trim transfer](trim_transfer.png)
+
+The threshold against AVDD at codes -15, 0 and +15, each corner's model from its value at 1.80 V.
+
+![Threshold against supply](threshold_supply.png)
+
+The offset before trim (2000 offsets of the sigma measured on 48 transistor samples at tt) and the
+residual after CAL around the tt model. The residual is judged on the threshold approached from
+above.
+
+![Offset before and after CAL](offset_histogram.png)
+
+doc/model_records.md has the tables behind these curves, the threshold against temperature and the
+fitted parameters of every corner.
+
+## Layout
+
+The comparator core is drawn (10.36 x 24.03 um): a common-centroid input pair with dummies, the
+neutralisation capacitors beside it, and the two trim banks mirrored about the axis.
+
+![The drawn core](core_layout.png)
+
+The CAL logic, routed by the kit's OpenROAD flow on sky130hd (`make flow-plot`):
+
+![lahtr_cal routed](lahtr_cal_routed.png)
+
+## Model
+
+model/lahtr.sv models the analog macro with real-valued VSENSE, VREF and AVDD. Its trip level at
+the comparator is VREF + OFFSET + the trim law gN ln(1/(1 - xN nN)) - gP ln(1/(1 - xP nP)) + a
+supply term, plus half the decision memory with the sign of the decision before, plus the kick of
+a code change on the first decision after it. The input is filtered by a first-order lag, the trim
+word is taken at CLK's fall, and FLAG follows CLK's rise by the decision delay. The model bench
+fits OFFSET, the two banks' laws, the split units, the supply terms, the memory and the delay at
+5 mV on the extracted core at each corner, and judges the model's threshold at codes and split
+states the fit did not use, at 1.71 V and 1.89 V (row model_trip, 1 mV). The filter's time
+constant, the kick and the delay's slope are the model's defaults, not fitted.

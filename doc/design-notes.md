@@ -674,7 +674,17 @@ the spread over the corners is wider than the capacitor's own 11 %.
   reach the analog register at CLK's fall, behind a clock tree of 0.57-0.63 ns. The TRIM and
   TRIM_SEL pins passed straight through to it, and FLAG (valid 1.5 ns after the rise) reached the
   next code through about nine gates.
-- Fix: see note 28 for the restructured search. Flow facts met on the way: ORFS hands the SDC's
+- Attempt 1, TRIM_ARRAY from its own register, the pins' word taken at a rising edge, the next
+  state worked out for both values of FLAG and FLAG choosing last: -0.725 ns, then with the step
+  ends worked out a cycle ahead -0.447 ns (the state decode before the word's choice).
+- Attempt 2, a one-hot state with a busy flag and TRIM_ARRAY's next word worked out beside the
+  search: -0.122 ns, now on the outputs to the trim register (clock tree 0.83 ns, a reset
+  flip-flop's 0.82 ns and the output buffer against the half cycle).
+- Attempt 3, those outputs from plain flip-flops that reset at a rising edge: -0.062 ns, on the
+  whole-cycle paths from the magnitude register through the step-end adders; a larger setup margin
+  for the flow's repair gave -0.119 ns with another placement. The row stays open
+  (flow_setup_slack); hold (+0.25 ns) and routing (0 violations) are met.
+- Flow facts met on the way: ORFS hands the SDC's
   period to ABC unconverted (4.0 read as 4 ps), so synthesis maps for speed whatever the SDC says;
   pin access is about half the flow's CPU and runs twice; a fixed 60 x 60 um die overflowed after
   resizing (DPL-0036), so the die is set by utilisation (35 %); the kit has no slow Liberty at
