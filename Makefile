@@ -20,8 +20,9 @@ unit: $(VENV)
 
 # The sign-off: every configuration, whole. Only a last line of SIGNOFF PASS is signed off;
 # SIGNOFF OPEN means that all that failed stands in signoff/pending.
+# Four processes at once: with eight on eight cores, the same runs took a quarter more CPU each.
 signoff: $(VENV)
-	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j 4 $$config; done
 
 # The drawn comparator core (klayout.db): build/layout/core.gds, which signoff/core.toml and
 # signoff/lahtr.toml read. Always redrawn, so that a planted layout fault's copy is never stale.

@@ -114,14 +114,21 @@ def instant(probes, saturation):
 
 def interpolate(low, high, saturation):
     """The level where the margin crosses zero between a probe below the threshold and one above, read
-    at instant(); returns (level, slope), slope in volts of margin per volt of level. Falls back to the
-    midpoint, with a slope of zero, when the two margins do not have opposite signs there."""
+    at instant(); returns (level, slope), slope in volts of margin per volt of level.
+
+    A probe that lies almost on the threshold regenerates so slowly that its margin can still carry
+    the first stage's early imbalance, of the wrong sign, when the other probe saturates. The first
+    later instant where the two margins have opposite signs is then read: the saturated probe's
+    margin understates the slope there, so the crossing lands near the slow probe, as it should.
+    Falls back to the midpoint, with a slope of zero, when no instant has opposite signs."""
     if not (low.level < high.level and low.side == 1 and high.side == -1):
         raise SearchError(f"probes at {low.level} and {high.level} do not bracket a threshold")
     index = instant((low, high), saturation)
-    below, above = float(low.trace[index]), float(high.trace[index])
-    if not below > 0 > above:
+    opposite = np.nonzero((low.trace[index:] > 0) & (high.trace[index:] < 0))[0]
+    if not len(opposite):
         return (low.level + high.level) / 2, 0.0
+    index += int(opposite[0])
+    below, above = float(low.trace[index]), float(high.trace[index])
     slope = (below - above) / (high.level - low.level)
     return low.level + below / slope, slope
 

@@ -146,3 +146,16 @@ def test_a_flag_above_a_level_that_gave_none_fails():
         return Probe(level, np.full(10, 1.0 if flag else -1.0))
     with pytest.raises(SearchError):
         search(contradicting, span=6e-3, narrow=0.1e-3)
+
+
+def test_a_probe_almost_on_the_threshold_is_read_where_the_margins_part():
+    # the low probe's margin starts slightly negative and ends at +0.024 V; the high one saturates early
+    grid = np.linspace(0.0, 1.0, 101)
+    low = Probe(0.9410, np.where(grid < 0.6, -0.002, 0.024 * (grid - 0.6) / 0.4))
+    high = Probe(0.9418, -np.minimum(1.8 * grid * 4, 1.637))
+    level, slope = interpolate(low, high, 0.6)
+    assert 0.9410 < level < 0.9411  # near the slow probe, not the midpoint 0.9414
+    assert slope > 0
+    # both orders of a garbled pair still fail
+    with pytest.raises(SearchError):
+        interpolate(high, low, 0.6)
