@@ -20,7 +20,7 @@ unit: $(VENV)
 
 # The sign-off: every configuration, whole. Only a last line of SIGNOFF PASS is signed off;
 # SIGNOFF OPEN means that all that failed stands in signoff/pending.
-# Four processes at once: with eight on eight cores, the same runs took a quarter more CPU each.
+# Four processes at once: with eight on eight cores one trim sample at fs took 6.4 to 18.2 s of CPU.
 signoff: $(VENV)
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j 4 $$config; done
 
