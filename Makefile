@@ -20,9 +20,10 @@ unit: $(VENV)
 
 # The sign-off: every configuration, whole. Only a last line of SIGNOFF PASS is signed off;
 # SIGNOFF OPEN means that all that failed stands in signoff/pending.
-# Four processes at once: with eight on eight cores one trim sample at fs took 6.4 to 18.2 s of CPU.
+# Two processes at once: on this machine's eight cores the 240 trim samples took 1939 s of CPU with
+# eight at once and 1559 s with four, as the runs contend for memory.
 signoff: $(VENV)
-	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j 4 $$config; done
+	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j 2 $$config; done
 
 # The drawn comparator core (klayout.db): build/layout/core.gds, which signoff/core.toml and
 # signoff/lahtr.toml read. Always redrawn, so that a planted layout fault's copy is never stale.

@@ -139,9 +139,9 @@ each held stretch meets all five phases of the ripple once and the alternating o
 of phase and side.
 
 Power by block at tt (`make power-breakdown`, a copy of lahtr.spice with an ammeter on each block's
-supply; schematic, the drawn core without its wiring): divider 32.4 uW, clock_gen 50.8 (the trim
-register's pulse included), first stage 66.0, latch 31.1, sr_latch 2.9; 183.3 uW in all, against
-185.5 uW on the extracted core.
+supply; schematic, the drawn core without its wiring): divider 32.4 uW, clock_gen 52.8 (the trim
+register's pulse included), first stage 52.7, latch 31.4, sr_latch 2.9, trim_decode 0.02; 172.3 uW
+in all, against POWER_CI on the extracted core.
 
 ## The drawn core
 
@@ -179,25 +179,26 @@ draws) and sets one group's values with `alter` on the nominal netlist; the figu
 threshold from above through the divider, minus the nominal one. Every draw at once on the
 nominal netlist repeats the mismatch netlist within 0.031 mV (seed 1).
 
-Schematic (the drawn core without its wiring), tt, code 0, seeds 1-48, doc/offset_ranking.md
-(written by the tool; 1431 transients, 659 s CPU, 6 minutes on two processes):
+Schematic (the drawn core without its wiring, with the split units and the 1.24 um capacitors),
+tt, code 0, seeds 1-48, doc/offset_ranking.md (written by the tool; 1415 transients, 713 s CPU,
+6 minutes on two processes):
 
 | group | sigma (mV) | plan's budget line (mV) |
 |---|---|---|
 | input pair | 3.06 | input pair 3.2 |
 | divider units | 1.36 | divider ratio 1.8 |
-| latch PMOS | 1.03 | latch referred 1.5 (the line's three groups: 1.35) |
-| release devices | 0.88 | latch referred |
+| latch PMOS | 0.84 | latch referred 1.5 (the line's three groups: 1.17) |
+| release devices | 0.82 | latch referred |
 | replica units | 0.13 | |
 | filter MIMs | 0.12 | |
-| trim units | 0.05 | trim units 0.3 |
+| trim units (split units included) | 0.05 | trim units 0.3 |
 | latch NMOS | 0.04 | latch referred |
 | neutralisation capacitors | 0.04 | |
-| periphery (clock_gen, sr_latch, trim_decode) | 0.03 | |
-| precharge | 0.005 | precharge and integration-node capacitance 0.8 |
-| tails | 0.003 | |
-| RSS of the groups | 3.62 | 4.1 |
-| every draw at once | 3.68 | |
+| periphery (clock_gen, sr_latch, trim_decode) | 0.02 | |
+| precharge | 0.02 | precharge and integration-node capacitance 0.8 |
+| tails | 0.002 | |
+| RSS of the groups | 3.56 | 4.1 |
+| every draw at once | 3.50 | |
 
 ## Crossings
 
@@ -206,23 +207,24 @@ Each block's shortest bench ran once at the crossings that the specification's r
 -20 C, each with res and cap both low and both high, beside tt. The benches are each leaf block's
 check deck in benches/blocks, the core's decision bench, the droop deck and the delay bench, on the
 schematic with nominal devices; every figure is in doc/crossings.md (written by tools/crossings.py).
-All 72 runs ran. The worst of the whole-detector figures:
+All 72 runs ran, with the 1.24 um neutralisation capacitors and before the split units were added;
+with the split units the register's check deck ran again at tt and six crossings (`tools/crossings.py
+--benches trim_decode`, doc/design-notes.md, note 24). The worst of the whole-detector figures:
 
 | figure | worst crossing | tt | limit |
 |---|---|---|---|
 | flag delay, worst of 4 phases | 5.44 ns (ss cold, high passives) | 5.33 ns | 8 ns |
-| clock to valid flag, 5 mV overdrive | 1.26 ns (ss cold, low passives) | 0.98 ns | 1.5 ns |
-| core alone, clock to out | 0.99 ns (ss cold, low passives) | 0.82 ns | 1.5 ns |
-| trim register setup / hold | -71 / 231 ps (fs, ss cold) | -84 / 175 ps | |
-| input difference kept 300 ps into the integration | 0.895 (fs cold, low passives) | 1.148 | 0.9 (own row) |
+| clock to valid flag, 5 mV overdrive | 1.24 ns (ss cold, low passives) | 0.97 ns | 1.5 ns |
+| core alone, clock to out | 1.00 ns (ss cold, low passives) | 0.82 ns | 1.5 ns |
+| trim register setup / hold, split bits in (seven conditions) | -62 / 238 ps (fs cold, ss cold) | -84 / 175 ps | |
+| input difference kept 300 ps into the integration | 0.937 (fs cold, low passives) | 1.079 | 0.9 (own row) |
 
 With high passives the crossing 1 ns into the cycle is flagged one cycle later than with low ones,
 beside the slower filter (tau_ns 1.58-1.72 ns against 0.98-1.06 ns). The sr_latch deck first
 failed its own measures at the four high-passive crossings; the deck's start state, not the
-latch, was at fault (doc/design-notes.md, note 11). No decode error is seen anywhere. The kept
-input difference misses the project's own 0.9 at fs, cold, with low passives, where the MIM
-neutralisation capacitors sit 11 % low against the pair's overlap: it is listed in
-`signoff/pending` (input_kick_crossing).
+latch, was at fault (doc/design-notes.md, note 11). No decode error is seen anywhere. With the
+1.15 um capacitors the kept input difference missed 0.9 at fs, cold, with low passives (0.895);
+with 1.24 um it is 0.937 there (note 23).
 
 ## CI cost
 

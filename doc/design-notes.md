@@ -689,3 +689,17 @@ the spread over the corners is wider than the capacitor's own 11 %.
   pin access is about half the flow's CPU and runs twice; a fixed 60 x 60 um die overflowed after
   resizing (DPL-0036), so the die is set by utilisation (35 %); the kit has no slow Liberty at
   1.71 V, so the slow corner is ss_100C_1v60, below the supply's range.
+
+## 30. A threshold read at the midpoint of a narrow bracket
+- Symptom: decision_memory missed in CI's run at fs, sample 39 (0.633 mV), with 0.57 and 0.63 mV
+  at tt samples 1 and 4 and -0.23 mV at fs sample 41, where the other samples lay at 0.16-0.23 mV.
+  Code 0's threshold of tt sample 1 read 941.400 mV, exactly between two probes.
+- Cause: a probe at 941.0 mV lay almost on the threshold, and its latch regenerated to only 24 mV
+  in the window. At the instant before the other probe saturated, its margin still carried the
+  first stage's early imbalance of the wrong sign, so the interpolation fell back to the midpoint
+  of the 0.8 mV bracket, 0.4 mV off; the memory is the difference of two such thresholds. Run
+  outside signoff (no start-up file), the same sample never met such a probe.
+- Fix: the interpolation reads the first later instant where the two margins have opposite signs,
+  which puts the crossing next to the slow probe (941.007 mV). Memory of tt sample 1 is then
+  0.207 mV, and all 48 samples at fs lie at 0.163-0.206 mV (`signoff sim signoff/lahtr.toml trim
+  --corner fs --samples 48`). A test in tests/test_search.py holds the case.
