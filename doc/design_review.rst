@@ -27,8 +27,8 @@ failure met on the way.
      - medium
      - Units 0.85 x 11.92 um, their poly capacitance counted in the 40 fF; ratio sigma budgeted at
        1.8 mV and trimmed through the divider.
-     - The droop bench prints tau_ns, tau_reset_ns and the ratio (tt 1.31 / 0.88 ns; the flag delay
-       row met at every corner, 5.54 ns at worst). The offset ranking gives the divider units
+     - The droop bench prints tau_ns, tau_reset_ns and the ratio (tt 1.44 / 1.02 ns; the flag delay
+       row met at every corner, 5.56 ns at worst). The offset ranking gives the divider units
        1.36 mV against 1.8 mV (``make offset-ranking``).
    * - DR-2
      - The pair's gate charge at tail turn-on dips both inputs and eats the overdrive at ss, -20 C,
@@ -38,19 +38,19 @@ failure met on the way.
        attempts (design notes, note 22): the neutralisation, which raised it; compensation
        capacitors from CLK_I, which slowed ss; a smaller pair, which raised the offset.
      - The delay bench prints cm_dip_mv at every corner: 194-298 mV, against the budget's 20 % of
-       the overdrive (pending cm_dip_budget); clock to flag is met with it, 1.31 ns at ss.
+       the overdrive (pending cm_dip_budget); clock to flag is met with it, 1.30 ns at ss.
    * - DR-3
      - At 105 C I/gm rises about 25 %, so the local step and with it the residual grow.
      - high
-     - First steps 1.78-1.81 mV at tt; the local step at the codes used under 2.6 mV at every corner.
-     - The trim bench prints the local step of each sample: 2.13-2.49 mV at sf, the worst; residual
-       1.12 mV at worst (sf), against 1.5 mV.
+     - First steps 1.70-1.74 mV at tt; the local step at the codes used under 2.6 mV at every corner.
+     - The trim bench prints the local step of each sample: 1.98-2.42 mV at sf, the worst; residual
+       1.13 mV at worst (sf), against 1.5 mV.
    * - DR-4
      - Adding capacitance gives a logarithmic range under 25 mV.
      - high
      - Removal polarity (code 0 = every unit on); units 0.42 x 0.23 um after the neutralisation and
        the drawing (notes 15, 20).
-     - trimdac: range 28.1 mV, mean step 1.95 mV at tt (rows trim_range and trim_step met).
+     - trimdac: range 26.9 mV, mean step 1.87 mV at tt (the split units, on at every code, took 1.2 mV of range) (rows trim_range and trim_step met).
    * - DR-5
      - A start-up search with the reference on both inputs cannot see the divider's ratio error.
      - high
@@ -67,12 +67,12 @@ failure met on the way.
      - Supply benches only at code 0; 100 MHz ripple meets a 250 MHz clock at five phases only.
      - medium
      - psr and ripple at codes -15, 0, +15; ripple's start phase swept over 0, 18, 36, 54 degrees.
-     - psr: 0.98 mV at worst (ff), against 3 mV. ripple: 0 wrong decisions of 252 at each corner.
+     - psr: 0.71 mV at worst (ff), against 3 mV. ripple: 0 wrong decisions of 252 at each corner.
    * - DR-8
      - The residual counted inside the 5 mV overdrive, and the noise share too small.
      - medium
      - The overdrive is counted from the threshold measured at the same code on the same netlist.
-     - ripple as DR-7; the noise bench's estimate is 0.46-0.60 mV rms.
+     - ripple as DR-7; the noise bench's estimate is 0.46-0.59 mV rms.
    * - DR-9
      - 240 trim samples at 25-35 transients each take 20-50 minutes.
      - high
@@ -84,15 +84,15 @@ failure met on the way.
      - The kit's short-channel factor makes the pair's mismatch 3.2 mV, not 2.7.
      - medium
      - Budget 3.2 mV; the pair 7 x 0.43 um.
-     - The offset ranking: the input pair 3.06 mV, every draw at once 3.68 mV (schematic); offset
-       sigma 3.77 mV at tt on the extracted core (row offset_sigma and its 5 mV stretch row met).
+     - The offset ranking: the input pair 3.06 mV, every draw at once 3.50 mV (schematic); offset
+       sigma 3.67 mV at tt on the extracted core (row offset_sigma and its 5 mV stretch row met).
    * - DR-11
      - The precharge kick 2 ns before the next sample leaves the threshold dependent on the previous
        decision.
      - high
      - The replica network, the neutralisation (R3-1) and the SR latch's input inverters (R3-2).
-     - The row decision_memory (the project's own, 0.5 mV on every sample at every corner): 0.41 mV
-       at worst (ff).
+     - The row decision_memory (the project's own, 0.5 mV on every sample at every corner): 0.44 mV
+       at worst (ss), after a misread threshold was mended (note 30).
    * - R2-1
      - CAL with an added divider correction rounds twice and leaves a whole step.
      - high
@@ -123,8 +123,8 @@ failure met on the way.
      - Neutralisation capacitors, MIM 1.24 um square, each input to the opposite Di node (notes
        13, 20). The noise bench says what its held Di nodes leave out.
      - The delay bench prints diff_kept_300ps at every corner, and the row input_kick (the
-       project's own, at least 0.9) holds it: 0.920 (ff) to 1.156 (ss). Power after the repairs:
-       185.5 uW, 14.5 uW inside the row.
+       project's own, at least 0.9) holds it: 0.908 (ff) to 1.138 (ss). Power after the repairs
+       and the split units: 190.5 uW, 9.5 uW inside the row.
    * - R3-2
      - memory_mv -0.61 mV at ss: the SR latch's input load follows its state, and part of the cause
        was not found.
@@ -185,8 +185,9 @@ failure met on the way.
      - A split unit of 1.5 units on each bank (SPLITP, SPLITN), removed with one code less: its
        threshold lies half-way between the last two codes, and CAL's last decision is made there
        (notes 25, 28).
-     - cal_model_residual at every corner, cal_residual on transistors; the logic bench over the
-       corners' parameter sets (misses at sf with a negative memory: pending logic_bench).
+     - cal_model_residual at every corner (0.80-1.45 mV), cal_residual on transistors (0.16-0.81
+       mV, tt, ss, ff); the logic bench over the corners' parameter sets: 0 failed checks, worst
+       residual 1.496 mV (sf).
    * - R3-12
      - CAL's first read after a code change carries the change's kick.
      - medium
@@ -201,15 +202,15 @@ failure met on the way.
      - CAL around the fitted model inside the per-corner model bench; model_trip judged at codes
        and split states the fit did not use, at both supplies.
      - model_trip and cal_model_residual at every corner; the planted fault decode_bits_swapped
-       (bits 3 and 2 of the decode crossed) is caught by model_trip (7.98 mV at tt, `signoff sim`
-       on a patched copy).
+       (bits 3 and 2 of the decode crossed) is caught by model_trip (6.2-10.2 mV at the five corners in
+       CI's faults check).
    * - R3-14
      - Output buffers, an ungated register and a rescaled filter would pass 200 uW.
      - high
      - Neutralisation rather than a larger filter capacitor; a register as light as the gated kit
        cells; the MOS neutralisation devices replaced by MIM capacitors when the drawn core showed
        their cost (note 20).
-     - The power row: 185.5 uW at tt; ``make power-breakdown``: 183.3 uW (schematic).
+     - The power row: 190.5 uW at tt; ``make power-breakdown``: 172.3 uW (schematic).
    * - R3-15
      - A CI budget in wall minutes does not bound the slowest machine.
      - high

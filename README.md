@@ -112,25 +112,32 @@ TRIM pin with 100 ps edges through 1 kohm, and loads FLAG with 5 fF (the D pin o
 
 | figure | tt | over the five corners | limit | bench |
 |---|---|---|---|---|
-| flag delay, droop 1.73 -> 1.67 V in 2 ns, worst of 4 phases | 5.41 ns | 4.33-5.54 ns (ss) | 8 ns | droop |
-| input filter time constant, clock held high / low | 1.43 / 1.00 ns | 1.18-1.72 / 0.81-1.25 ns (ss) | near 1 ns | droop |
-| clock to valid flag, 5 mV overdrive | 1.10 ns | 0.96-1.31 ns (ss) | 1.5 ns | delay |
-| input difference kept 300 ps into the integration | 1.065 | 0.920 (ff)-1.156 (ss) | 0.9 (own row) | delay |
-| inputs' common-mode dip within 1 ns of the edge | 240 mV | 194-298 mV (sf) | (see pending) | delay |
-| offset sigma before trim, 48 samples | 3.77 mV | 3.75-4.04 mV (sf) | 8 mV (5 stretch), tt | trim |
-| residual after trim, worst of 48 samples | 0.92 mV | 0.73-1.12 mV (sf) | 1.5 mV | trim |
-| local trim step at the codes used | 1.59-1.96 mV | 1.28-2.49 mV (sf) | (2.6 mV, plan) | trim |
-| decision memory, from above minus from below | 0.00 to 0.19 mV | -0.25 to 0.41 mV (ff) | 0.5 mV (own row) | trim |
-| trim step, mean over -15..+15 | 1.95 mV | | 1.5-2.5 mV | trimdac |
-| first trim steps (+1, -1) | 1.78, 1.81 mV | | | trimdac |
-| trim range, the smaller side | 28.1 mV | | 25 mV | trimdac |
-| supply shift 1.71 vs 1.89 V, worst of codes -15, 0, +15 | 0.25 mV | 0.02-0.98 mV (ff) | 3 mV | psr |
-| wrong decisions at 5 mV, 50 mV pp 100 MHz ripple, held and alternating sides | 0 of 252 | 0 of 252 at each corner (smallest lead 9.8 ps, sf) | 0 | ripple |
+| flag delay, droop 1.73 -> 1.67 V in 2 ns, worst of 4 phases | 5.42 ns | 4.35-5.56 ns (ss) | 8 ns | droop |
+| input filter time constant, clock held high / low | 1.44 / 1.02 ns | 1.19-1.74 / 0.82-1.27 ns (ss) | near 1 ns | droop |
+| clock to valid flag, 5 mV overdrive | 1.09 ns | 0.96-1.30 ns (ss) | 1.5 ns | delay |
+| input difference kept 300 ps into the integration | 1.014 | 0.908 (ff)-1.138 (ss) | 0.9 (own row) | delay |
+| inputs' common-mode dip within 1 ns of the edge | 248 mV | 198-307 mV (sf) | (see pending) | delay |
+| offset sigma before trim, 48 samples | 3.67 mV | 3.65-3.92 mV (sf) | 8 mV (5 stretch), tt | trim |
+| residual after trim, worst of 48 samples | 0.90 mV | 0.71-1.13 mV (sf) | 1.5 mV | trim |
+| local trim step at the codes used | 1.54-1.91 mV | 1.20-2.42 mV (sf) | (2.6 mV, plan) | trim |
+| decision memory, from above minus from below | 0.18 to 0.23 mV | 0.04 to 0.44 mV (ss) | 0.5 mV (own row) | trim |
+| trim step, mean over -15..+15 | 1.87 mV | | 1.5-2.5 mV | trimdac |
+| first trim steps (+1, -1) | 1.70, 1.74 mV | | | trimdac |
+| trim range, the smaller side | 26.9 mV | | 25 mV | trimdac |
+| supply shift 1.71 vs 1.89 V, worst of codes -15, 0, +15 | 0.14 mV | 0.04-0.71 mV (ff) | 3 mV | psr |
+| wrong decisions at 5 mV, 50 mV pp 100 MHz ripple, held and alternating sides | 0 of 252 | 0 of 252 at each corner (smallest lead 10.7 ps, sf) | 0 | ripple |
 | wrong decisions with TRIM changed 50 ps either side of a rising edge, full range too | 0 of 48 | 0 of 48 at each corner | 0 | trimlate |
-| power (AVDD and the rail's divider current) | 185.5 uW | | 200 uW | power |
-| input noise (an estimate from .noise) | 0.52 mV rms | 0.46-0.60 mV (ff) | 1 mV (stretch) | noise |
-| trim-search cost a sample (8 at once) | 12.6 transients, 6.4 s | 12.6-14.1 transients, 6.0-6.4 s on average by corner | | trim |
+| power (AVDD and the rail's divider current) | 190.5 uW | | 200 uW | power |
+| input noise (an estimate from .noise) | 0.51 mV rms | 0.46-0.59 mV (ff) | 1 mV (stretch) | noise |
+| trim-search cost a sample | 13.1 transients, 6.2 s | 12.3-14.0 transients, 6.2-6.8 s on average by corner | | trim |
 | FLAG undefined once AVDD passes 0.8 V, 1 us ramp | 0 ns | | 0 (own row) | powerup |
+| model's threshold against the transistors' at codes and split states the fit did not use, both supplies | 0.24 mV | 0.17-0.50 mV (sf) | 1 mV | model |
+| CAL around the fitted model, worst residual over 201 offsets across the trim range | 1.09 mV | 0.80-1.45 mV (sf) | 1.5 mV (own row) | model |
+| CAL on transistors (RTL in d_cosim), residual of its final code, 3 samples | 0.47-0.81 mV | 0.16-0.59 (ss), 0.39-0.69 mV (ff) | 1.5 mV (own row), tt, ss, ff | cal |
+| CAL around the model, corners' parameter sets, failed checks (6050 cases) | 0 | worst residual 0.93 (fs) to 1.496 mV (sf) | 0 | logic (model) |
+| unknown outputs after reset (Icarus) | 0 | | 0 | logic |
+| routed search: setup / hold slack, slow and fast corners, 5% derate | -0.062 / +0.246 ns | | 0 / 0 ns | flow |
+| routed search: violations after detailed routing | 0 | | 0 | flow |
 
 The ripple bench judges every decision but the first of one run per code (-15, 0, +15) and ripple
 phase (0, 18, 36, 54 degrees): five held below the threshold, ten alternating sides every
@@ -141,7 +148,7 @@ of phase and side.
 Power by block at tt (`make power-breakdown`, a copy of lahtr.spice with an ammeter on each block's
 supply; schematic, the drawn core without its wiring): divider 32.4 uW, clock_gen 52.8 (the trim
 register's pulse included), first stage 52.7, latch 31.4, sr_latch 2.9, trim_decode 0.02; 172.3 uW
-in all, against POWER_CI on the extracted core.
+in all, against 190.5 uW on the extracted core (power bench, CI's run).
 
 ## The drawn core
 
@@ -280,6 +287,15 @@ configuration in `signoff/`, then the list of what is open:
 
 CI runs `.ci/run`, which checks the tools it needs and runs `make test`; the Makefile makes the
 pinned Python environment in `.venv` first.
+
+Single benches and the longer records, outside CI:
+
+| command | what it runs |
+|---|---|
+| `make logic` | the logic bench and the reset test around the model (Icarus) |
+| `make flow` / `make flow-plot` | the search through the OpenROAD flow, its slack; the routed picture |
+| `make model-records` | the model fitted at every corner, then doc/model_records.md and the datasheet's model curves |
+| `make offset-ranking`, `make crossings`, `make power-breakdown`, `make trimdac-all` | the records in the sections above |
 
 ## Tools it needs
 

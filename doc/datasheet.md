@@ -97,6 +97,37 @@ trusts its first decision where it is 0, and otherwise takes the first decision 
 a confirmed 1. A search takes 20 rising edges from the one that starts it (16 when the magnitude
 reaches 15). A search with the magnitude at 15 ends without the split step.
 
+## Electrical characteristics
+
+Corners: tt 1.80 V 27 C; ss 1.71 V -20 C with resistors and capacitors high; ff 1.89 V 105 C with
+them low; sf 1.71 V 105 C; fs 1.71 V -20 C. Figures are from CI's sign-off run (`signoff run
+signoff/lahtr.toml`, report build/signoff/lahtr) on the drawn core extracted and the other analog
+blocks as schematics, unless the source column says model. Voltages at the comparator.
+
+| parameter | tt | ss | ff | sf | fs | limit | bench, source |
+|---|---|---|---|---|---|---|---|
+| clock to valid FLAG, 5 mV overdrive (ns) | 1.09 | 1.30 | 0.96 | 1.13 | 1.19 | 1.5 max | delay, extracted |
+| droop 1.73 to 1.67 V in 2 ns, to FLAG, worst phase (ns) | 5.42 | 5.56 | 4.35 | 5.40 | 5.53 | 8 max | droop, extracted |
+| offset sigma before trim, 48 samples (mV) | 3.67 | 3.67 | 3.70 | 3.92 | 3.65 | 8 max (tt) | trim, extracted with mismatch |
+| residual after trim, worst of 48 samples (mV) | 0.90 | 0.80 | 1.00 | 1.13 | 0.71 | 1.5 max | trim, extracted with mismatch |
+| local trim step at the codes used (mV) | 1.54-1.91 | 1.35-1.70 | 1.90-2.19 | 1.98-2.42 | 1.20-1.48 | | trim |
+| trim step, mean over -15..+15 (mV) | 1.87 | 1.64 | 2.21 | 2.37 | 1.46 | 1.5-2.5 (tt) | trimdac (tt), model elsewhere |
+| trim range, smaller side (mV) | 26.9 | 23.8 | 32.0 | 34.2 | 21.1 | 25 min (tt) | trimdac (tt), model elsewhere |
+| decision memory, from above minus from below (mV) | 0.18-0.23 | 0.39-0.44 | 0.04-0.08 | 0.16-0.22 | 0.16-0.21 | 0.5 max | trim, 48 samples |
+| threshold shift, AVDD 1.71 to 1.89 V, worst of codes -15, 0, +15 (mV) | 0.14 | 0.17 | 0.71 | 0.46 | 0.04 | 3 max | psr, extracted |
+| wrong decisions, 50 mV pp 100 MHz ripple on AVDD, 5 mV overdrive | 0 of 252 | 0 of 252 | 0 of 252 | 0 of 252 | 0 of 252 | 0 | ripple, extracted |
+| input noise, estimate from .noise (mV rms) | 0.51 | 0.46 | 0.59 | 0.59 | 0.47 | 1 (stretch) | noise, estimate |
+| power, AVDD and the divider's current (uW) | 190.5 | | | | | 200 max | power, extracted |
+| CAL residual around the model, worst over 201 offsets (mV) | 1.09 | 0.96 | 1.34 | 1.45 | 0.80 | 1.5 max | model |
+| CAL residual on transistors, 3 samples (mV) | 0.47-0.81 | 0.16-0.59 | 0.39-0.69 | | | 1.5 max | cal, extracted with mismatch, RTL in d_cosim |
+| model's threshold against the transistors' (mV) | 0.24 | 0.19 | 0.45 | 0.50 | 0.17 | 1 max | model |
+
+The trim step and range at ss, ff, sf and fs come from the model fitted at each corner
+(doc/model_records.md); the rows that the specification sets at typical were measured there on the
+transistors. The logic bench runs CAL around the model with each corner's fitted parameters and
+their spread (6050 cases): no failed check, worst residual 1.18 (tt), 1.03 (ss), 1.42 (ff), 1.496
+(sf) and 0.93 mV (fs).
+
 ## Main curves
 
 The droop response at typical: the rail falls from 1.73 V to 1.67 V in 2 ns at four phases of the
@@ -146,3 +177,15 @@ fits OFFSET, the two banks' laws, the split units, the supply terms, the memory 
 5 mV on the extracted core at each corner, and judges the model's threshold at codes and split
 states the fit did not use, at 1.71 V and 1.89 V (row model_trip, 1 mV). The filter's time
 constant, the kick and the delay's slope are the model's defaults, not fitted.
+
+## Limits not met
+
+- The routed CAL logic misses setup at the slow corner (ss, 100 C, 1.60 V, 5 % derate) by 0.06 ns
+  in CI's run (flow bench), on whole-cycle paths from the magnitude register through the step-end
+  adders. Hold (+0.25 ns) and routing (0 violations) are met. The row stays open.
+- The inputs' common-mode dip within 1 ns of the clock edge is 198-307 mV, over the 20 % of the
+  pair's overdrive that the plan budgets (delay bench, extracted). Clock to flag is met with it at
+  every corner.
+- CAL's worst residual around the model at sf is 1.496 mV, 0.004 mV inside the limit, at offsets
+  near the top of the DIN bank's range, where the steps are 2.6-2.8 mV.
+- The slow Liberty of the logic is at 1.60 V; the kit has none at 1.71 V, the bottom of AVDD.
