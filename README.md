@@ -252,22 +252,26 @@ The ratio is about 11. Side by side means both commands started together on this
 sim signoff/lahtr.toml trim --corner tt --samples 8 -j 4`, the landed commit in a worktree beside
 this one), so that both met the same load.
 
-The whole CI run, `.ci/run` in a clean clone with an empty HOME on this machine's 8 cores, ending
-in SIGNOFF PASS for the core and SIGNOFF OPEN for the detector (the third step's six rows):
+The whole CI run, `.ci/run` in a clean clone with an empty HOME on this machine's 8 cores, with
+`signoff run -j 2`, ending in SIGNOFF PASS for the core and SIGNOFF OPEN for the detector (only
+flow_setup_slack open):
 
-| | landed | now |
-|---|---|---|
-| wall time | 4985 s (83 minutes) | 387 s (6.5 minutes) |
-| CPU, user and system of the run and its children | not recorded | 41.1 core-minutes (2422 s user, 42 s system) |
-| transients a trim sample, mean by corner | 28-32 | 12.6-14.1 |
-| time points a trim sample, mean by corner | not recorded | 2483-2750 |
+| | landed | second step | now |
+|---|---|---|---|
+| wall time | 4985 s (83 minutes) | 387 s | 1812 s (30 minutes) |
+| CPU, user and system of the run and its children | not recorded | 41.1 core-minutes | 58.8 core-minutes (3467 s user, 60 s system) |
+| transients a trim sample, mean by corner | 28-32 | 12.6-14.1 | 12.3-14.0 |
+| time points a trim sample, mean by corner | not recorded | 2483-2750 | 2455-2762 |
+| CPU a trim sample, mean by corner | not recorded | 6.0-6.4 s | 5.9-6.7 s |
 
-A machine four times slower with two cores would take about 82 minutes for the same CPU, inside
-CI's 120. An earlier run of the same commit's circuits took 422 s and 45.2 core-minutes, with the
-trim samples at 6.2-7.9 s on average by corner: the CPU a run takes on this machine moves by some
-10 % with the machine's other load. The run holds 240 trim samples (48 at each of the five corners), the other benches at
-each corner, the power-up ramp, the two circuit faults and the core's sign-off with its layout
-fault; the trim samples are 25 of the 41 core-minutes (the sum of their cpu_s).
+The run holds 240 trim samples (1473 s of their own cpu_s), the model bench at five corners (179 s)
+and again under its planted fault, the CAL bench on nine samples (102 s), the flow (301 s), the logic
+bench (78 s) and again under its fault, the other benches at each corner, the power-up ramp, the
+two other circuit faults and the core's sign-off with its layout fault. 58.8 core-minutes is inside
+the 60 that CI holds to, with little room: a machine four times slower with two cores would take
+about 118 minutes. Two earlier runs of this step took 78 core-minutes with eight processes at once
+(before the fix of note 30) and 62.5 with four (the trim samples 1939 and 1559 s), so the sign-off
+runs two at a time (doc/design-notes.md, note 31).
 
 ## Commands
 

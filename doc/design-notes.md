@@ -703,3 +703,13 @@ the spread over the corners is wider than the capacitor's own 11 %.
   which puts the crossing next to the slow probe (941.007 mV). Memory of tt sample 1 is then
   0.207 mV, and all 48 samples at fs lie at 0.163-0.206 mV (`signoff sim signoff/lahtr.toml trim
   --corner fs --samples 48`). A test in tests/test_search.py holds the case.
+
+## 31. CI over its CPU budget
+- Symptom: the first whole CI run of this step took 78 core-minutes (`.ci/run` in a clean clone,
+  empty HOME, 8 cores, signoff's default of one process a core), against the 60 it is held to.
+- Cause: the model bench at five corners and again under its fault, the CAL bench, the flow and
+  the logic bench added some 17 core-minutes, the ripple bench's 20 ps grid doubled its cost, and
+  with eight processes at once each run's CPU grew: the 240 trim samples took 1939 s of their own
+  CPU, 1559 s with four processes and 1473 s with two.
+- Fix: the ripple bench on the thresholds' 50 ps grid (note 23) and the sign-off on two processes:
+  58.8 core-minutes in 1812 s of wall time, every figure equal to the four-process run's.
