@@ -129,7 +129,7 @@ TRIM pin with 100 ps edges through 1 kohm, and loads FLAG with 5 fF (the D pin o
 | wrong decisions with TRIM changed 50 ps either side of a rising edge, full range too | 0 of 48 | 0 of 48 at each corner | 0 | trimlate |
 | power (AVDD and the rail's divider current) | 190.5 uW | | 200 uW | power |
 | input noise (an estimate from .noise) | 0.51 mV rms | 0.46-0.59 mV (ff) | 1 mV (stretch) | noise |
-| trim-search cost a sample | 13.1 transients, 6.2 s | 12.3-14.0 transients, 6.2-6.8 s on average by corner | | trim |
+| trim-search cost a sample | 13.1 transients, 5.9 s | 12.3-14.0 transients, 5.9-6.7 s on average by corner | | trim |
 | FLAG undefined once AVDD passes 0.8 V, 1 us ramp | 0 ns | | 0 (own row) | powerup |
 | model's threshold against the transistors' at codes and split states the fit did not use, both supplies | 0.24 mV | 0.17-0.50 mV (sf) | 1 mV | model |
 | CAL around the fitted model, worst residual over 201 offsets across the trim range | 1.09 mV | 0.80-1.45 mV (sf) | 1.5 mV (own row) | model |
