@@ -5,6 +5,8 @@ import itertools
 import math
 import re
 
+from .modelfit import Fit
+
 
 # PARAMETER SETS
 # Fitted by the model bench (benches/model.py) on the extracted core at each corner; memory from the
@@ -69,18 +71,20 @@ def parameter_sets(corner):
     return sets
 
 
+def law(parameters):
+    """The model's trip law (lahtr.modelfit.Fit) for a parameter set, with no offset of its own."""
+    return Fit(0.0, parameters["G_N"], parameters["X_N"], parameters["G_P"], parameters["X_P"], parameters["R_N"],
+               parameters["R_P"], parameters["SUPPLY_A"], parameters["SUPPLY_B"], parameters["MEMORY"], 0.0)
+
+
 def trim_shift(parameters, code):
-    """The model's trim shift (V) at a whole code, without its split units."""
-    if code >= 0:
-        return parameters["G_N"] * math.log(1.0 / (1.0 - parameters["X_N"] * code))
-    return -parameters["G_P"] * math.log(1.0 / (1.0 + parameters["X_P"] * code))
+    """The model's trim shift (V) at a whole code, without its split units, at 1.80 V."""
+    return law(parameters).trim(code)
 
 
 def nulled_offset(parameters, code):
     """The offset (V) that a code nulls as approached from above, with the divided rail at VREF."""
-    supply = parameters["AVDD_LEVEL"] - AVDD_NOMINAL
-    return -(trim_shift(parameters, code) * (1.0 + parameters["SUPPLY_B"] * supply)
-             + parameters["SUPPLY_A"] * supply + parameters["MEMORY"] / 2.0)
+    return -law(parameters).threshold(code, parameters["AVDD_LEVEL"], 0.0)
 
 
 def offsets(parameters, index, count):
