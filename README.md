@@ -258,8 +258,8 @@ flow_setup_slack open):
 
 | | landed | second step | now |
 |---|---|---|---|
-| wall time | 4985 s (83 minutes) | 387 s | 1812 s (30 minutes) |
-| CPU, user and system of the run and its children | not recorded | 41.1 core-minutes | 58.8 core-minutes (3467 s user, 60 s system) |
+| wall time | 4985 s (83 minutes) | 387 s | 1823 s (30 minutes) |
+| CPU, user and system of the run and its children | not recorded | 41.1 core-minutes | 58.9 core-minutes (3473 s user, 62 s system) |
 | transients a trim sample, mean by corner | 28-32 | 12.6-14.1 | 12.3-14.0 |
 | time points a trim sample, mean by corner | not recorded | 2483-2750 | 2455-2762 |
 | CPU a trim sample, mean by corner | not recorded | 6.0-6.4 s | 5.9-6.7 s |
@@ -267,7 +267,7 @@ flow_setup_slack open):
 The run holds 240 trim samples (1473 s of their own cpu_s), the model bench at five corners (179 s)
 and again under its planted fault, the CAL bench on nine samples (102 s), the flow (301 s), the logic
 bench (78 s) and again under its fault, the other benches at each corner, the power-up ramp, the
-two other circuit faults and the core's sign-off with its layout fault. 58.8 core-minutes is inside
+two other circuit faults and the core's sign-off with its layout fault. 58.9 core-minutes is inside
 the 60 that CI holds to, with little room: a machine four times slower with two cores would take
 about 118 minutes. Two earlier runs of this step took 78 core-minutes with eight processes at once
 (before the fix of note 30) and 62.5 with four (the trim samples 1939 and 1559 s), so the sign-off
