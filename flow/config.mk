@@ -16,10 +16,10 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
-export CORE_UTILIZATION = 35
+export CORE_UTILIZATION = 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 4
-export PLACE_DENSITY     = 0.55
+export PLACE_DENSITY     = 0.65
 
 # REPAIR
 export HOLD_SLACK_MARGIN  = 0.05

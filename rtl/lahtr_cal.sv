@@ -35,6 +35,14 @@ module lahtr_cal (
     logic [4:0] split_code;
   } outcome_t;
 
+  // Sums for a step's end, for one value of the decision read there.
+  typedef struct packed {
+    logic       full;         // all four magnitude bits kept
+    logic [4:0] end_code;     // the last code: the kept magnitude, or the split state's answer
+    logic [4:0] low_code;
+    logic [4:0] split_code;
+  } sums_t;
+
   // Every register of the search, with IDLE and all else zero as the reset value.
   typedef struct packed {
     state_t     state;
@@ -57,7 +65,9 @@ module lahtr_cal (
   search_t  if_zero;
   search_t  if_one;
   search_t  next_search;
-  outcome_t outcome_zero;     // the step's end after a 0, worked out a cycle ahead
+  sums_t    sums_zero;        // the step-end adders after a 0, two cycles ahead
+  sums_t    sums_one;
+  outcome_t outcome_zero;     // the step's end after a 0, a cycle ahead
   outcome_t outcome_one;
   logic     armed;            // CAL seen low since the last start
 
@@ -66,15 +76,37 @@ module lahtr_cal (
     return {negative & (size != 4'd0), size};
   endfunction
 
-  // STEP ENDS
-  function automatic outcome_t step_end(input search_t now, input logic decision);
-    outcome_t   next;
+  // STEP-END SUMS
+  // The adders of a step's end for one value of the decision, loaded a cycle before the outcomes.
+  function automatic sums_t step_sums(input search_t now, input logic decision);
+    sums_t      sums;
     logic [3:0] kept;
     logic [3:0] size;
 
-    next = '{now.state, now.code, now.split_code};
     kept = (decision == now.sign) ? now.magnitude : (now.magnitude & ~now.trial);
     size = (decision == now.sign) ? now.magnitude + 4'd1 : now.magnitude;
+
+    sums.full     = kept == 4'd15;
+    sums.end_code = now.state.split ? word(now.sign, size) : word(now.sign, kept);
+
+    // Low state: a plain code at least two steps below the rail's side of the bracket,
+    // m-2 or -(m+3) down to -15, so that its decision is surely 0.
+    if (now.sign) sums.low_code = {1'b1, (kept > 4'd12) ? 4'd15 : kept + 4'd3};
+    else sums.low_code = (kept < 4'd2) ? {1'b1, 4'd2 - kept} : {1'b0, kept - 4'd2};
+
+    // Split state: the split unit on the side that the sign trims, with code m-1, or with
+    // code 1 on the other side for m = 0.
+    sums.split_code = (kept == 4'd0) ? {~now.sign, 4'd1} : word(now.sign, kept - 4'd1);
+    return sums;
+  endfunction
+
+  // STEP ENDS
+  function automatic outcome_t step_end(input search_t now, input sums_t sums, input logic decision);
+    outcome_t   next;
+    logic [3:0] kept;
+
+    next = '{now.state, now.code, now.split_code};
+    kept = (decision == now.sign) ? now.magnitude : (now.magnitude & ~now.trial);
 
     case (now.state)
       SIGN: begin
@@ -85,25 +117,19 @@ module lahtr_cal (
       MAGNITUDE: begin
         if (now.trial != 4'b0001) begin
           next.code = {now.sign, kept | (now.trial >> 1)};
-        end else if (kept == 4'd15) begin
+        end else if (sums.full) begin
           next.state = IDLE;
-          next.code  = word(now.sign, kept);
+          next.code  = sums.end_code;
         end else begin
-          // Low state: a plain code at least two steps below the rail's side of the bracket,
-          // m-2 or -(m+3) down to -15, so that its decision is surely 0.
-          next.state = LOW;
-          if (now.sign) next.code = {1'b1, (kept > 4'd12) ? 4'd15 : kept + 4'd3};
-          else next.code = (kept < 4'd2) ? {1'b1, 4'd2 - kept} : {1'b0, kept - 4'd2};
-
-          // Split state: the split unit on the side that the sign trims, with code m-1, or with
-          // code 1 on the other side for m = 0.
-          next.split_code = (kept == 4'd0) ? {~now.sign, 4'd1} : word(now.sign, kept - 4'd1);
+          next.state      = LOW;
+          next.code       = sums.low_code;
+          next.split_code = sums.split_code;
         end
       end
 
       SPLIT: begin
         next.state = IDLE;
-        next.code  = word(now.sign, size);
+        next.code  = sums.end_code;
       end
 
       default: ;
@@ -189,18 +215,22 @@ module lahtr_cal (
   assign next_search = FLAG ? if_one : if_zero;
 
   // REGISTERS
-  // The step's registers stand from its first edge, so the outcomes loaded at its second edge
-  // hold until its end.
+  // The step's registers stand from its first edge, the sums loaded at its second edge and the
+  // outcomes at its third. Every step that reads them lasts at least three edges.
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       search       <= '0;
+      sums_zero    <= '0;
+      sums_one     <= '0;
       outcome_zero <= '0;
       outcome_one  <= '0;
       armed        <= 1'b1;
     end else begin
       search       <= next_search;
-      outcome_zero <= step_end(search, 1'b0);
-      outcome_one  <= step_end(search, 1'b1);
+      sums_zero    <= step_sums(search, 1'b0);
+      sums_one     <= step_sums(search, 1'b1);
+      outcome_zero <= step_end(search, sums_zero, 1'b0);
+      outcome_one  <= step_end(search, sums_one, 1'b1);
       if (!CAL) armed <= 1'b1;
       else if (!search.state.busy) armed <= 1'b0;
     end

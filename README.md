@@ -136,7 +136,7 @@ TRIM pin with 100 ps edges through 1 kohm, and loads FLAG with 5 fF (the D pin o
 | CAL on transistors (RTL in d_cosim), residual of its final code, 3 samples | 0.47-0.81 mV | 0.16-0.59 (ss), 0.39-0.69 mV (ff) | 1.5 mV (own row), tt, ss, ff | cal |
 | CAL around the model, corners' parameter sets, failed checks (6050 cases) | 0 | worst residual 0.93 (fs) to 1.496 mV (sf) | 0 | logic (model) |
 | unknown outputs after reset (Icarus) | 0 | | 0 | logic |
-| routed search: setup / hold slack, slow and fast corners, 5% derate | -0.062 / +0.246 ns | | 0 / 0 ns | flow |
+| routed search: setup / hold slack, slow and fast corners, 5% derate | +0.034 / +0.214 ns | | 0 / 0 ns | flow |
 | routed search: violations after detailed routing | 0 | | 0 | flow |
 
 The ripple bench judges every decision but the first of one run per code (-15, 0, +15) and ripple

@@ -162,7 +162,10 @@ neutralisation capacitors beside it, and the two trim banks mirrored about the a
 
 ![The drawn core](core_layout.png)
 
-The CAL logic, routed by the kit's OpenROAD flow on sky130hd (`make flow-plot`):
+The CAL logic, routed by the kit's OpenROAD flow on sky130hd (`make flow-plot`), is 110 x 110 um
+with 557 cells. It meets 250 MHz at the slow corner (ss, 100 C, 1.60 V) and the fast one with a
+5 % derate: worst setup slack +0.034 ns, on the half cycle to the trim register, and hold slack
++0.214 ns, with no routing violation (flow bench, routed).
 
 ![lahtr_cal routed](lahtr_cal_routed.png)
 
@@ -180,9 +183,6 @@ constant, the kick and the delay's slope are the model's defaults, not fitted.
 
 ## Limits not met
 
-- The routed CAL logic misses setup at the slow corner (ss, 100 C, 1.60 V, 5 % derate) by 0.06 ns
-  in CI's run (flow bench), on whole-cycle paths from the magnitude register through the step-end
-  adders. Hold (+0.25 ns) and routing (0 violations) are met. The row stays open.
 - The inputs' common-mode dip within 1 ns of the clock edge is 198-307 mV, over the 20 % of the
   pair's overdrive that the plan budgets (delay bench, extracted). Clock to flag is met with it at
   every corner.

@@ -682,12 +682,25 @@ the spread over the corners is wider than the capacitor's own 11 %.
   flip-flop's 0.82 ns and the output buffer against the half cycle).
 - Attempt 3, those outputs from plain flip-flops that reset at a rising edge: -0.062 ns, on the
   whole-cycle paths from the magnitude register through the step-end adders; a larger setup margin
-  for the flow's repair gave -0.119 ns with another placement. The row stays open
-  (flow_setup_slack); hold (+0.25 ns) and routing (0 violations) are met.
+  for the flow's repair gave -0.119 ns with another placement. The path ran through two half
+  adders and five gates behind a reset flip-flop's 0.98 ns (2.7 ns of logic against 2.64 ns).
+- Fix: the step-end adders in a stage of their own. Every step that reads its outcomes lasts at
+  least three edges, and its registers stand from its first. The sums (the kept magnitude's word,
+  the low code, the split code and the split state's answer, for each value of the decision) are
+  now loaded at its second edge, and the outcomes, a choice by state alone, at its third. This
+  costs 32 flip-flops and gives the same words at the same edges. The logic bench still finds 0
+  failures in 6050 cases with a worst residual of 1.496 mV, and the planted fault
+  split_zero_same_side still gives 4000 failures.
+- The whole-cycle paths then met, and the worst path became the half cycle to the trim register
+  (+0.022 ns), behind a clock tree that the larger die had lengthened. With the utilisation raised
+  from 35 % to 50 % (die 110 x 110 um) the setup slack is +0.034 ns at ss_100C_1v60, hold +0.214 ns,
+  with 0 violations and 557 cells. The flow's repair after global routing takes 8 s instead of
+  106 s, and the flow 319 s of CPU (`signoff sim signoff/lahtr.toml flow`). That half cycle is the
+  clock tree's 0.85 ns, the flip-flop's 0.71 ns and the output buffer's 0.21 ns against 1.8 ns.
 - Flow facts met on the way: ORFS hands the SDC's
   period to ABC unconverted (4.0 read as 4 ps), so synthesis maps for speed whatever the SDC says;
   pin access is about half the flow's CPU and runs twice; a fixed 60 x 60 um die overflowed after
-  resizing (DPL-0036), so the die is set by utilisation (35 %); the kit has no slow Liberty at
+  resizing (DPL-0036), so the die is set by utilisation (50 %); the kit has no slow Liberty at
   1.71 V, so the slow corner is ss_100C_1v60, below the supply's range.
 
 ## 30. A threshold read at the midpoint of a narrow bracket
