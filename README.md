@@ -253,25 +253,25 @@ sim signoff/lahtr.toml trim --corner tt --samples 8 -j 4`, the landed commit in 
 this one), so that both met the same load.
 
 The whole CI run, `.ci/run` in a clean clone with an empty HOME on this machine's 8 cores, with
-`signoff run -j 2`, ending in SIGNOFF PASS for the core and SIGNOFF OPEN for the detector (only
-flow_setup_slack open):
+`signoff run -j 2`, ending in SIGNOFF PASS for the core and for the detector:
 
 | | landed | second step | now |
 |---|---|---|---|
-| wall time | 4985 s (83 minutes) | 387 s | 1823 s (30 minutes) |
-| CPU, user and system of the run and its children | not recorded | 41.1 core-minutes | 58.9 core-minutes (3473 s user, 62 s system) |
+| wall time | 4985 s (83 minutes) | 387 s | 1749 s (29 minutes) |
+| CPU, user and system of the run and its children | not recorded | 41.1 core-minutes | 56.8 core-minutes (3351 s user, 57 s system) |
 | transients a trim sample, mean by corner | 28-32 | 12.6-14.1 | 12.3-14.0 |
 | time points a trim sample, mean by corner | not recorded | 2483-2750 | 2455-2762 |
-| CPU a trim sample, mean by corner | not recorded | 6.0-6.4 s | 5.9-6.7 s |
+| CPU a trim sample, mean by corner | not recorded | 6.0-6.4 s | 5.4-6.3 s |
 
-The run holds 240 trim samples (1473 s of their own cpu_s), the model bench at five corners (179 s)
-and again under its planted fault, the CAL bench on nine samples (102 s), the flow (301 s), the logic
-bench (78 s) and again under its fault, the other benches at each corner, the power-up ramp, the
-two other circuit faults and the core's sign-off with its layout fault. 58.9 core-minutes is inside
-the 60 that CI holds to, with little room: a machine four times slower with two cores would take
-about 118 minutes. Two earlier runs of this step took 78 core-minutes with eight processes at once
-(before the fix of note 30) and 62.5 with four (the trim samples 1939 and 1559 s), so the sign-off
-runs two at a time (doc/design-notes.md, note 31).
+The run holds 240 trim samples (1348 s of their own cpu_s), the model bench at five corners (193 s)
+and again under its planted fault, the CAL bench on nine samples (97 s), the flow (324 s), the logic
+bench (84 s) and again under its fault, the other benches at each corner, the power-up ramp, the
+two other circuit faults and the core's sign-off with its layout fault. 56.8 core-minutes is inside
+the 60 that CI holds to: a machine four times slower with two cores would take about 114 minutes.
+The same work's CPU varies with the machine's load (the trim samples took 1473 s in the run before
+this one, which came to 58.9 core-minutes). Two earlier runs of this step took 78 core-minutes with
+eight processes at once (before the fix of note 30) and 62.5 with four (the trim samples 1939 and
+1559 s), so the sign-off runs two at a time (doc/design-notes.md, note 31).
 
 ## Commands
 

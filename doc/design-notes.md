@@ -725,4 +725,5 @@ the spread over the corners is wider than the capacitor's own 11 %.
   with eight processes at once each run's CPU grew: the 240 trim samples took 1939 s of their own
   CPU, 1559 s with four processes and 1473 s with two.
 - Fix: the ripple bench on the thresholds' 50 ps grid (note 23) and the sign-off on two processes:
-  58.9 core-minutes in 1823 s of wall time (the final run), every figure equal to the four-process run's.
+  58.9 core-minutes in 1823 s of wall time, every figure equal to the four-process run's. The run
+  after note 29's fix took 56.8 core-minutes in 1749 s, its trim samples 1348 s.
