@@ -2,6 +2,7 @@
 
 import argparse
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -38,8 +39,11 @@ def fitted(corner, temperature=None):
     command = ["signoff", "sim", "signoff/lahtr.toml", "model", "--corner", corner]
     if temperature is not None:
         command += ["--at", f"temp={temperature}"]
+    # signoff exits non-zero on a missed row, so the run is judged by its one log, and no older log may stand in
+    runs = ROOT / "build" / "signoff" / "lahtr.sim.model"
+    shutil.rmtree(runs, ignore_errors=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    logs = sorted((ROOT / "build" / "signoff" / "lahtr.sim.model" / "spec" / "model").glob("*/command.log"))
+    logs = sorted((runs / "spec" / "model").glob("*/command.log"))
     if len(logs) != 1:
         raise RecordError(f"{' '.join(command)} failed: {done.stdout[-500:]}{done.stderr[-500:]}")
     values = {}
