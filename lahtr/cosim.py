@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import wave
+from . import register, wave
 from .fixture import CLOCK_EDGE, FIRST_FALL, PERIOD, TRIM_EDGE, VREF, defines, rise_time
 
 PINS = ["trim4", "trim3", "trim2", "trim1", "trim0", "splitp", "splitn"]
@@ -67,7 +67,7 @@ def deck(header, netlist, root, vvp, avdd, rail=1.70, vref=VREF):
         "XDUT vsense vref clk " + " ".join(PINS) + " flag avdd 0 lahtr",
         "CFLAG flag 0 5f",
         ".save time v(clk) v(flag) " + " ".join(f"v({pin})" for pin in PINS)
-        + " " + " ".join(f"v({name}_drv)" for name in CODE) + " v(done_drv)",
+        + " " + " ".join(f"v({name}_drv)" for name in CODE) + " v(done_drv) " + " ".join(register.latch_nodes()),
         ".end",
     ]) + "\n"
 
@@ -125,3 +125,9 @@ def result(record, avdd):
         flag = level(time, record["v(flag)"], edge + 3.5e-9, avdd, "FLAG")
         steps.append((held, flag))
     return final, steps
+
+
+def held_state(record, avdd):
+    """The state that the analog register holds at the end of the run, read from its latches' Q nodes."""
+    time = record["time"]
+    return state_of([level(time, record[node], time[-1], avdd, node) for node in register.latch_nodes()])

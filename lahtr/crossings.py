@@ -30,6 +30,12 @@ CONDITIONS = (
     Condition("sf_hot_high", "sf", 105, 1.71, "high"),
     Condition("fs_cold_low", "fs", -20, 1.71, "low"),
     Condition("fs_cold_high", "fs", -20, 1.71, "high"),
+    Condition("fs_cold_189", "fs", -20, 1.89, "typ"),
+    Condition("fs_hot_171", "fs", 105, 1.71, "typ"),
+    Condition("fs_hot_189", "fs", 105, 1.89, "typ"),
+    Condition("sf_cold_171", "sf", -20, 1.71, "typ"),
+    Condition("sf_cold_189", "sf", -20, 1.89, "typ"),
+    Condition("sf_hot_189", "sf", 105, 1.89, "typ"),
 )
 
 _LIB = re.compile(r"^\s*\.lib\s+\S*sky130\.lib\.spice\s+\w+\s*$", re.I)

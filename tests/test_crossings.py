@@ -8,11 +8,13 @@ from lahtr.crossings import CrossingError, Result
 CASES = Path(__file__).parent / "cases"
 
 
-def test_the_eight_crossings():
+def test_the_fourteen_crossings():
     found = {(c.process, c.temp, c.vdd, c.passives) for c in crossings.CONDITIONS}
     assert found == {("ss", -20, 1.71, "low"), ("ss", -20, 1.71, "high"), ("ff", 105, 1.71, "low"), ("ff", 105, 1.71, "high"),
-                     ("sf", 105, 1.71, "low"), ("sf", 105, 1.71, "high"), ("fs", -20, 1.71, "low"), ("fs", -20, 1.71, "high")}
-    assert len({c.name for c in crossings.CONDITIONS}) == 8
+                     ("sf", 105, 1.71, "low"), ("sf", 105, 1.71, "high"), ("fs", -20, 1.71, "low"), ("fs", -20, 1.71, "high"),
+                     ("fs", -20, 1.89, "typ"), ("fs", 105, 1.71, "typ"), ("fs", 105, 1.89, "typ"),
+                     ("sf", -20, 1.71, "typ"), ("sf", -20, 1.89, "typ"), ("sf", 105, 1.89, "typ")}
+    assert len({c.name for c in crossings.CONDITIONS}) == 14
 
 
 def test_a_block_deck_takes_the_crossings_header():
