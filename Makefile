@@ -4,7 +4,7 @@ VENV     := .venv/installed
 KLAYOUT_PY := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit layout layout-plot signoff pending droop flow flow-plot trimdac-all power-breakdown blocks offset-ranking crossings model-records clean
+.PHONY: test unit layout layout-plot signoff pending droop flow flow-plot trimdac-all power-breakdown blocks offset-ranking crossings trimwrite-crossings model-records clean
 
 test: unit layout signoff pending
 
@@ -62,9 +62,13 @@ power-breakdown: $(VENV)
 offset-ranking: $(VENV)
 	$(PY) tools/offset_ranking.py
 
-# Each block's shortest bench at the eight crossings of process, temperature, supply and passives.
+# Each block's shortest bench at the fourteen crossings of process, temperature, supply and passives.
 crossings: $(VENV) layout
 	$(PY) tools/crossings.py
+
+# The trim register written over its opposite state, 48 samples at every process corner, both temperature ends and both supplies.
+trimwrite-crossings: $(VENV) layout
+	signoff sim signoff/lahtr.toml trimwrite --corner tt,ss,ff,sf,fs --at temp=-20,105 --at vdd=1.71,1.89 --samples 48 --out build/trimwrite_crossings
 
 # The model fitted at each corner (seven model bench runs), then the trim transfer, the threshold against
 # supply and temperature and the offset before and after CAL: doc/model_records.md and three PNGs.

@@ -21,6 +21,7 @@ def main():
     wrong = register.wrong_words(words, register.held(record, corner.vdd, len(words)))
     figures.emit("wrong_words", len(wrong))
     figures.emit("words", len(words))
+    figures.emit("transients", session.transients)
     figures.emit("timepoints", session.timepoints)
     figures.emit("cpu_s", time.process_time() - started)
     figures.note(f"corner {corner.name}, seed {corner.seed}; from {register.text(register.START)} (initial condition) the pins wrote "

@@ -18,7 +18,7 @@ XMNC4 STACK4 PULSE AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0
 XMNA4 Q4 QB4 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: minimum
 XMPA4 Q4 QB4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.3: weak, XMNW4 overrides it through the pin's 1 kohm
 XMNB4 QB4 Q4 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: minimum
-XMPB4 QB4 Q4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: raises QB fast enough, and the stack still wins
+XMPB4 QB4 Q4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: the stack wins down to 1.5 V at fs; 0.64 lost 1s at fs, 0.42/0.3 lost 0s
 
 XMNW3 T3 PULSE Q3 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNW4
 XMNS3 QB3 T3 STACK3 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMNS4
@@ -26,7 +26,7 @@ XMNC3 STACK3 PULSE AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0
 XMNA3 Q3 QB3 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNA4
 XMPA3 Q3 QB3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.3: as XMPA4
 XMNB3 QB3 Q3 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNB4
-XMPB3 QB3 Q3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMPB4
+XMPB3 QB3 Q3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMPB4
 
 XMNW2 T2 PULSE Q2 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNW4
 XMNS2 QB2 T2 STACK2 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMNS4
@@ -34,7 +34,7 @@ XMNC2 STACK2 PULSE AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0
 XMNA2 Q2 QB2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNA4
 XMPA2 Q2 QB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.3: as XMPA4
 XMNB2 QB2 Q2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNB4
-XMPB2 QB2 Q2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMPB4
+XMPB2 QB2 Q2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMPB4
 
 XMNW1 T1 PULSE Q1 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNW4
 XMNS1 QB1 T1 STACK1 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMNS4
@@ -42,7 +42,7 @@ XMNC1 STACK1 PULSE AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0
 XMNA1 Q1 QB1 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNA4
 XMPA1 Q1 QB1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.3: as XMPA4
 XMNB1 QB1 Q1 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNB4
-XMPB1 QB1 Q1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMPB4
+XMPB1 QB1 Q1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMPB4
 
 XMNW0 T0 PULSE Q0 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNW4
 XMNS0 QB0 T0 STACK0 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMNS4
@@ -50,7 +50,7 @@ XMNC0 STACK0 PULSE AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0
 XMNA0 Q0 QB0 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNA4
 XMPA0 Q0 QB0 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.3: as XMPA4
 XMNB0 QB0 Q0 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNB4
-XMPB0 QB0 Q0 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMPB4
+XMPB0 QB0 Q0 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMPB4
 
 * split bits: 5 from SPLITP, 6 from SPLITN
 XMNW5 SPLITP PULSE Q5 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNW4
@@ -59,7 +59,7 @@ XMNC5 STACK5 PULSE AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0
 XMNA5 Q5 QB5 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNA4
 XMPA5 Q5 QB5 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.3: as XMPA4
 XMNB5 QB5 Q5 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNB4
-XMPB5 QB5 Q5 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMPB4
+XMPB5 QB5 Q5 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMPB4
 
 XMNW6 SPLITN PULSE Q6 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNW4
 XMNS6 QB6 SPLITN STACK6 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMNS4
@@ -67,7 +67,7 @@ XMNC6 STACK6 PULSE AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0
 XMNA6 Q6 QB6 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNA4
 XMPA6 Q6 QB6 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.3: as XMPA4
 XMNB6 QB6 Q6 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNB4
-XMPB6 QB6 Q6 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMPB4
+XMPB6 QB6 Q6 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMPB4
 
 * SIGN LINES
 XMNSN S QB4 AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.0/0.15: S drives twelve decode gates and SB

@@ -3,7 +3,7 @@ Lahtr design review
 
 Each finding of the reviews, with its failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. DR-1 to DR-11 are the review of the plan, R2-1 to R2-4 the
-second review of the plan, R3-1 to R3-15 the review of the first landing. Severity: *high* breaks
+second review of the plan, R3-1 to R3-15 the review of the first landing, R4-1 on a later review. Severity: *high* breaks
 a row of the specification or the detector's function, *medium* takes a budget or a margin the
 rows rely on, *low* is a fault of the project's process or documents.
 
@@ -217,3 +217,8 @@ failure met on the way.
      - CI is held to 60 core-minutes of CPU, counted also in transients and time points.
      - CI's user and system time and core count, recorded in the README; every command bench
        prints its transients and timepoints.
+   * - R4-1
+     - At fs a written 1 is lost over the opposite word; CAL ends at -8, 6.8 mV off.
+     - high
+     - QB's latch PMOS narrowed to 0.42 um (note 32).
+     - trim_register_write (fs, 48 samples); 20 crossings outside CI; cal_residual at fs.

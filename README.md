@@ -51,16 +51,16 @@ and its reason stand beside it.
 | FLAG | out | AVDD CMOS | 1 = rail below the threshold; valid 1.5 ns after CLK rises, held until the next decision; high from power-up until the first decision |
 | AVDD, AVSS | supply | 1.71-1.89 V | analog supply and ground |
 
-TRIM timing, from the register's check deck (benches/blocks/trim_decode.sp, schematic): setup
--84 ps and hold 175 ps against CLK's falling edge at tt, at most -62 ps and 238 ps over the
-crossings (fs cold, ss cold; `tools/crossings.py --benches trim_decode`); the split pins -92 and
-164 ps at tt, at most -73 and 224 ps. A negative setup means the word may still change that long
-after the edge. A code k
-moves the threshold by about +k x 1.8 mV at the comparator (3.3 mV at the rail): a positive code
-raises the trip point. The bank on DIN (reference side) loses units for a positive code, the bank
-on DIP (rail side) for a negative one, so a part whose threshold lies above 1.70 V needs a negative
-code. The register may hold any code at power-up; the first falling edge of CLK replaces it with
-the word on the pins.
+TRIM timing, from the register's check deck (benches/blocks/trim_decode.sp, schematic): setup -79 ps
+and hold 199 ps against CLK's falling edge at tt, at most -40 ps and 266 ps over the fourteen
+crossings (fs at 105 C and 1.89 V, ss cold; `tools/crossings.py --benches trim_decode`); the split
+pins -87 and 182 ps at tt, at most -54 and 245 ps. A negative setup means the word may still change
+that long after the edge. A code k moves the threshold by about +k x 1.8 mV at the comparator
+(3.3 mV at the rail): a positive code raises the trip point. The bank on DIN (reference side) loses
+units for a positive code, the bank on DIP (rail side) for a negative one, so a part whose threshold
+lies above 1.70 V needs a negative code. The register may hold any code at power-up; the first
+falling edge of CLK replaces it with the word on the pins, whatever the register held (the trimwrite
+bench).
 
 ## Design
 
@@ -76,7 +76,9 @@ the word on the pins.
   and QB's pull-down is the strong side, so FLAG comes up high (the safe side) during power-up.
 - **Trim register.** One short pulse after each falling edge of CLK, charged from CLK_I through a
   PMOS gated by CLK, writes seven cross-coupled latches (five TRIM bits, two split bits) through
-  NMOS pull-downs. It cannot form at a rising edge, where CLK_I is still low. Each magnitude bit
+  NMOS pull-downs. It cannot form at a rising edge, where CLK_I is still low. A 1 is written by
+  the pass device lifting Q while a stack pulls QB down, so QB's PMOS is of minimum width: with
+  0.64 um a written 1 was lost at fs (doc/design-notes.md, note 32). Each magnitude bit
   drives its two lines from a shared pull-up, and every low line is held through one path of the
   same strength at every code. The block has 93 transistors.
 - **Trim units.** 0.42 x 0.23 um single-finger NMOS gates, binary 1:2:4:8 on each node, and one
@@ -210,28 +212,34 @@ tt, code 0, seeds 1-48, doc/offset_ranking.md (written by the tool; 1415 transie
 ## Crossings
 
 Each block's shortest bench ran once at the crossings that the specification's ranges allow
-(`make crossings`, outside CI): all at 1.71 V, ss at -20 C, ff at 105 C, sf at 105 C and fs at
--20 C, each with res and cap both low and both high, beside tt. The benches are each leaf block's
-check deck in benches/blocks, the core's decision bench, the droop deck and the delay bench, on the
-schematic with nominal devices; every figure is in doc/crossings.md (written by tools/crossings.py).
-All 72 runs ran, with the 1.24 um neutralisation capacitors and before the split units were added;
-with the split units the register's check deck ran again at tt and six crossings (`tools/crossings.py
---benches trim_decode`, doc/design-notes.md, note 24). The worst of the whole-detector figures:
+(`make crossings`, outside CI): ss at -20 C and ff at 105 C at 1.71 V, each with res and cap both
+low and both high; sf and fs at both temperature ends and both supplies (sf hot and fs cold at
+1.71 V with low and with high passives, the others typical); beside tt. The benches are each leaf
+block's check deck in benches/blocks, the core's decision bench, the droop deck and the delay bench,
+on the schematic with nominal devices; every figure is in doc/crossings.md (written by
+tools/crossings.py). 119 of the 120 runs ran. The trim register was also written over its opposite
+state at every process corner, both temperature ends and both supplies, 48 samples each (`make
+trimwrite-crossings`, 960 runs), and no word was lost. The worst of the figures:
 
 | figure | worst crossing | tt | limit |
 |---|---|---|---|
-| flag delay, worst of 4 phases | 5.44 ns (ss cold, high passives) | 5.33 ns | 8 ns |
-| clock to valid flag, 5 mV overdrive | 1.24 ns (ss cold, low passives) | 0.97 ns | 1.5 ns |
-| core alone, clock to out | 1.00 ns (ss cold, low passives) | 0.82 ns | 1.5 ns |
-| trim register setup / hold, split bits in (seven conditions) | -62 / 238 ps (fs cold, ss cold) | -84 / 175 ps | |
-| input difference kept 300 ps into the integration | 0.937 (fs cold, low passives) | 1.079 | 0.9 (own row) |
+| flag delay, worst of 4 phases | 5.46 ns (ss cold, high passives) | 5.35 ns | 8 ns |
+| clock to valid flag, 5 mV overdrive | 1.26 ns (ss cold, low passives) | 0.98 ns | 1.5 ns |
+| core alone, clock to out | 1.01 ns (ss cold, low passives) | 0.84 ns | 1.5 ns |
+| trim register setup / hold, split bits in | -40 / 266 ps (fs hot at 1.89 V, ss cold) | -79 / 199 ps | |
+| input difference kept 300 ps into the integration | 0.931 (fs cold, low passives) | 1.070 | 0.9 (own row) |
+| trim register, words lost over the opposite state, 48 samples | 0 at all 20 conditions | 0 | 0 (own row, fs) |
 
-With high passives the crossing 1 ns into the cycle is flagged one cycle later than with low ones,
-beside the slower filter (tau_ns 1.58-1.72 ns against 0.98-1.06 ns). The sr_latch deck first
-failed its own measures at the four high-passive crossings; the deck's start state, not the
-latch, was at fault (doc/design-notes.md, note 11). No decode error is seen anywhere. With the
-1.15 um capacitors the kept input difference missed 0.9 at fs, cold, with low passives (0.895);
-with 1.24 um it is 0.937 there (note 23).
+With high passives, and with typical ones except at fs, cold, 1.89 V, the crossing 1 ns into the
+cycle is flagged one cycle later than with low ones, beside the slower filter (tau_ns 1.29-1.73 ns
+against 0.98-1.07 ns). The core's decision bench stopped at ss, cold, with high passives: the last
+approach decision before a probe, at least 0.05 mV above the threshold, had not resolved 1.9 ns
+after its edge, and the bench refuses a pre-decision that is not 0. The run before the split units
+were added passed there with one unresolved test decision. Its cause is not found yet, and it stands
+in signoff/pending. The sr_latch deck first failed its own measures at the four high-passive
+crossings; the deck's start state, not the latch, was at fault (doc/design-notes.md, note 11). No
+decode error is seen anywhere. With the 1.15 um capacitors the kept input difference missed 0.9 at
+fs, cold, with low passives (0.895); with 1.24 um it is 0.931 there (note 23).
 
 ## CI cost
 

@@ -59,7 +59,7 @@ removed only during CAL's last decision) are driven by CAL and tied low when CAL
 | FLAG held | until the next decision's FLAG | |
 | TRIM, TRIM_SEL | sampled by lahtr_cal at each rising edge of CLK | timed with up to 1.0 ns from the edge before |
 | TRIM latency | a word sampled at a rising edge is taken by the analog register at the next fall and acts from the rising edge after it | |
-| macro's TRIM4..TRIM0, SPLITP, SPLITN setup / hold to CLK's fall | -84 / 175 ps at tt; -62 / 238 ps worst | analog register's check deck, schematic, crossings |
+| macro's TRIM4..TRIM0, SPLITP, SPLITN setup / hold to CLK's fall | -79 / 199 ps at tt; -40 / 266 ps worst | analog register's check deck, schematic, fourteen crossings |
 | droop to FLAG, rail 1.73 to 1.67 V in 2 ns | two cycles of the crossing (8 ns) max | every corner |
 
 The analog macro takes its trim word at CLK's falling edge, so the trim units switch in the reset

@@ -727,3 +727,47 @@ the spread over the corners is wider than the capacitor's own 11 %.
 - Fix: the ripple bench on the thresholds' 50 ps grid (note 23) and the sign-off on two processes:
   58.9 core-minutes in 1823 s of wall time, every figure equal to the four-process run's. The run
   after note 29's fix took 56.8 core-minutes in 1749 s, its trim samples 1348 s.
+
+## 32. The trim register lost a written 1 at fs
+- Symptom: with the register set to the opposite word by an initial condition, the first fall did
+  not always take the word on the pins. The trimwrite bench (`signoff sim signoff/lahtr.toml
+  trimwrite --corner fs --samples 48`, 0.64 um latch PMOS) lost a written 1 on 2 of 48 samples at
+  fs (sample 21 bit 3 of 1111111 and of 0100000, sample 8 bit 1 of 0001000). In the bench's first
+  form (a fixed 20 ps step and a tenth word) it lost words on 32 of 48 with `--at temp=105`, and on
+  some at fs, 105 C, 1.89 V. Every threshold bench had missed it, since each holds its code on the
+  pins from time zero and the operating point leaves each latch near its midpoint. CAL on transistors at fs (`signoff sim signoff/lahtr.toml cal
+  --corner fs --samples 48`) then ended at -8 on sample 21 with the register still at 0, 6.83 mV
+  from the target.
+- Cause: a 1 is written by the pass device lifting Q against XMNA while the stack pulls the loaded
+  QB down against XMPB. On sample 21 at fs, 105 C (a 10 ps step) PULSE peaked at 1.45 V, Q rose only
+  to 0.56 V and QB fell only to 0.72 V, and the latch fell back when the pulse ended. QB carries
+  the decode's gates (bit 3: 2.9 um) as well as the latch's own.
+- Attempts, each scored by the samples of 48 that lost a word with AVDD lowered to 1.40 V as a
+  stress (fs -20 C / sf -20 C / fs 105 C, 20 ps step):
+  - XMPB 0.42/0.15 alone: 20 / 5 / 10. Kept.
+  - with XMNA 0.42/0.3 as well: samples lost words at fs, 105 C already at 1.50 and 1.55 V, where
+    XMPB alone lost none. The longer XMNA adds gate capacitance on QB.
+  - XMPB and XMNA both 0.42/0.3: every 0 lost at fs, 105 C, 1.71 V. QB then rises too slowly after
+    a 0 is written, and XMPA restores Q when the pulse ends.
+  - XMPB 0.42 with the stack widened to 0.84: 41 / 44 / 18. The wider stack loads PULSE.
+  - XMPB 0.42 with the stack at 0.42: 48 / 0 at the cold crossings.
+  - XMPB 0.42 and a read inverter from Q driving the decode, so that QB carries the latch alone:
+    32 / 9 / 5, the 0s now lost at fs cold. With XMPB at 0.64 and the inverter: 34 / 10 / 41.
+  - XMPB 0.42 with the pulse's hold-down NMOS at 0.42/0.5: 31 / 23 at the cold crossings.
+- Fix: XMPB 0.42/0.15 in every latch. The trimwrite bench then loses no word on any of 48 samples at
+  each of the five corners and at every process corner at -20 and 105 C with 1.71 and 1.89 V
+  (`signoff sim signoff/lahtr.toml trimwrite --corner tt,ss,ff,sf,fs --at temp=-20,105 --at
+  vdd=1.71,1.89 --samples 48`, 960 runs). Below the supply range (20 ps step) it holds to 1.55 V at
+  fs, -20 C (one sample of 48 lost two words at 1.50 V), to 1.50 V at fs, 105 C and at sf, -20 C,
+  and loses words at 1.40 V. CAL on transistors over 48 samples ends with the register at CAL's code on every
+  sample, worst residual 0.77 mV at fs and 1.15 mV at sf (`signoff sim signoff/lahtr.toml cal
+  --corner fs,sf --samples 48`). The register's check deck at tt and the fourteen crossings
+  (`tools/crossings.py --benches trim_decode`, nominal devices) decodes every code: setup -79 ps
+  and hold 199 ps at tt (-84 and 175 before), at most -40 ps (fs, 105 C, 1.89 V) and 266 ps (ss
+  cold); the split pins -87 and 182 ps at tt, at most -54 and 245 ps. The hold grew because a 0's
+  QB now rises through the narrower PMOS. The block's power at tt is 7.91 uW (7.87 before).
+- The bench's step: its transient follows the truncation error with trtol = 2 and a 100 ps bound
+  (740 time points, 1.3 s a run). Against a fixed 5 ps step (8252 points, 9.6 s), on 96 samples of the
+  mended register at fs and 1.45 V (both temperature ends) where 10 lost a word, it disagreed on 6 samples and a fixed 20 ps step on 3, each time
+  by losing more words, never fewer. The default truncation control with a 50 or 100 ps bound passed
+  sample 21 of the 0.64 um latch at fs, which a 5 ps step fails.
