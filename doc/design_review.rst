@@ -3,7 +3,7 @@ Lahtr design review
 
 Each finding of the reviews, with its failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. DR-1 to DR-11 are the review of the plan, R2-1 to R2-4 the
-second review of the plan, R3-1 to R3-15 the review of the first landing, R4-1 on a later review. Severity: *high* breaks
+second review of the plan, R3-1 to R3-15 the review of the first landing, R4-1 and R4-2 on later reviews. Severity: *high* breaks
 a row of the specification or the detector's function, *medium* takes a budget or a margin the
 rows rely on, *low* is a fault of the project's process or documents.
 
@@ -222,3 +222,8 @@ failure met on the way.
      - high
      - QB's latch PMOS narrowed to 0.42 um (note 32).
      - trim_register_write (fs, 48 samples); 20 crossings outside CI; cal_residual at fs.
+   * - R4-2
+     - FLAG's power-up level, the droop row's worst phase and 1.5 ns validity were stated unconditionally.
+     - low
+     - Narrowed to a 1 us ramp, four phases 1 ns apart, 5 mV overdrive.
+     - powerup, droop and delay benches, unchanged.

@@ -48,7 +48,7 @@ and its reason stand beside it.
 | CLK | in | AVDD CMOS, 250 MHz, 50% | a decision on each rising edge; the benches drive it with 60 ps edges through 100 ohm |
 | TRIM4..TRIM0 | in | AVDD CMOS | sign-magnitude trim code k = -15..+15, TRIM4 = sign (1 = negative); taken at CLK's falling edge and acting from the next rising edge |
 | SPLITP, SPLITN | in | AVDD CMOS | CAL only: 1 removes the split unit (1.5 units) of the DIP (DIN) bank; taken with TRIM; 0 in normal use |
-| FLAG | out | AVDD CMOS | 1 = rail below the threshold; valid 1.5 ns after CLK rises, held until the next decision; high from power-up until the first decision |
+| FLAG | out | AVDD CMOS | 1 = rail below the threshold; valid 1.5 ns after CLK rises at 5 mV overdrive, later at smaller overdrive; held until the next decision; high from power-up until the first decision when AVDD ramps in 1 us (powerup bench, typical), while a faster ramp can leave it low during the ramp |
 | AVDD, AVSS | supply | 1.71-1.89 V | analog supply and ground |
 
 TRIM timing, from the register's check deck (benches/blocks/trim_decode.sp, schematic): setup -79 ps
@@ -73,7 +73,8 @@ bench).
   against the memory at ss (doc/design-notes.md, note 23).
 - **Output latch.** The comparator outputs drive two equal inverters, whose load does not depend
   on the state held, and a NAND latch behind them. Q is coupled to AVDD by a 9.7 fF MIM capacitor
-  and QB's pull-down is the strong side, so FLAG comes up high (the safe side) during power-up.
+  and QB's pull-down is the strong side, so FLAG comes up high (the safe side) when AVDD ramps in
+  1 us. A faster ramp is not covered.
 - **Trim register.** One short pulse after each falling edge of CLK, charged from CLK_I through a
   PMOS gated by CLK, writes seven cross-coupled latches (five TRIM bits, two split bits) through
   NMOS pull-downs. It cannot form at a rising edge, where CLK_I is still low. A 1 is written by

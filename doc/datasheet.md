@@ -42,7 +42,7 @@ the rail it is 1.82 times larger.
 | TRIM_SEL | in | CMOS | 0: the TRIM pins drive the trim array; 1: CAL's code does (during a search CAL's word always does) |
 | CAL | in | CMOS | a high level at a rising edge of CLK, while no search runs, starts a search (CAL must go low before the next) |
 | RST_N | in | CMOS | asynchronous reset, active low: CAL's code +0, CAL_DONE low |
-| FLAG | out | AVDD CMOS | 1 = rail below the threshold; high from power-up until the first decision |
+| FLAG | out | AVDD CMOS | 1 = rail below the threshold; high from power-up until the first decision when AVDD ramps in 1 us (powerup bench, typical), while a faster ramp can leave it low during the ramp |
 | CAL_CODE[4:0] | out | CMOS | CAL's code, final once CAL_DONE is high |
 | CAL_DONE | out | CMOS | high from the end of a search until reset or the next search |
 | AVDD, AVSS | supply | 1.71-1.89 V | analog supply and ground |
@@ -107,7 +107,7 @@ blocks as schematics, unless the source column says model. Voltages at the compa
 | parameter | tt | ss | ff | sf | fs | limit | bench, source |
 |---|---|---|---|---|---|---|---|
 | clock to valid FLAG, 5 mV overdrive (ns) | 1.09 | 1.30 | 0.96 | 1.13 | 1.19 | 1.5 max | delay, extracted |
-| droop 1.73 to 1.67 V in 2 ns, to FLAG, worst phase (ns) | 5.42 | 5.56 | 4.35 | 5.40 | 5.53 | 8 max | droop, extracted |
+| droop 1.73 to 1.67 V in 2 ns, to FLAG, worst of four phases 1 ns apart (ns) | 5.42 | 5.56 | 4.35 | 5.40 | 5.53 | 8 max | droop, extracted |
 | offset sigma before trim, 48 samples (mV) | 3.67 | 3.67 | 3.70 | 3.92 | 3.65 | 8 max (tt) | trim, extracted with mismatch |
 | residual after trim, worst of 48 samples (mV) | 0.90 | 0.80 | 1.00 | 1.13 | 0.71 | 1.5 max | trim, extracted with mismatch |
 | local trim step at the codes used (mV) | 1.54-1.91 | 1.35-1.70 | 1.90-2.19 | 1.98-2.42 | 1.20-1.48 | | trim |
