@@ -118,25 +118,26 @@ TRIM pin with 100 ps edges through 1 kohm, and loads FLAG with 5 fF (the D pin o
 | flag delay, droop 1.73 -> 1.67 V in 2 ns, worst of 4 phases | 5.42 ns | 4.35-5.56 ns (ss) | 8 ns | droop |
 | input filter time constant, clock held high / low | 1.44 / 1.02 ns | 1.19-1.74 / 0.82-1.27 ns (ss) | near 1 ns | droop |
 | clock to valid flag, 5 mV overdrive | 1.09 ns | 0.96-1.30 ns (ss) | 1.5 ns | delay |
-| input difference kept 300 ps into the integration | 1.014 | 0.908 (ff)-1.138 (ss) | 0.9 (own row) | delay |
+| input difference kept 300 ps into the integration | 1.014 | 0.908 (ff)-1.140 (ss) | 0.9 (own row) | delay |
 | inputs' common-mode dip within 1 ns of the edge | 248 mV | 198-307 mV (sf) | (see pending) | delay |
 | offset sigma before trim, 48 samples | 3.67 mV | 3.65-3.92 mV (sf) | 8 mV (5 stretch), tt | trim |
-| residual after trim, worst of 48 samples | 0.90 mV | 0.71-1.13 mV (sf) | 1.5 mV | trim |
-| local trim step at the codes used | 1.54-1.91 mV | 1.20-2.42 mV (sf) | (2.6 mV, plan) | trim |
-| decision memory, from above minus from below | 0.18 to 0.23 mV | 0.04 to 0.44 mV (ss) | 0.5 mV (own row) | trim |
+| residual after trim, worst of 48 samples | 0.90 mV | 0.71-1.17 mV (sf) | 1.5 mV | trim |
+| local trim step at the codes used | 1.55-1.88 mV | 1.21-2.38 mV (sf) | (2.6 mV, plan) | trim |
+| decision memory, from above minus from below | 0.21 to 0.25 mV | 0.05 to 0.46 mV (ss) | 0.5 mV (own row) | trim |
 | trim step, mean over -15..+15 | 1.87 mV | | 1.5-2.5 mV | trimdac |
-| first trim steps (+1, -1) | 1.70, 1.74 mV | | | trimdac |
+| first trim steps (+1, -1) | 1.69, 1.72 mV | | | trimdac |
 | trim range, the smaller side | 26.9 mV | | 25 mV | trimdac |
-| supply shift 1.71 vs 1.89 V, worst of codes -15, 0, +15 | 0.14 mV | 0.04-0.71 mV (ff) | 3 mV | psr |
+| supply shift 1.71 vs 1.89 V, worst of codes -15, 0, +15 | 0.16 mV | 0.05-0.69 mV (ff) | 3 mV | psr |
 | wrong decisions at 5 mV, 50 mV pp 100 MHz ripple, held and alternating sides | 0 of 252 | 0 of 252 at each corner (smallest lead 10.7 ps, sf) | 0 | ripple |
 | wrong decisions with TRIM changed 50 ps either side of a rising edge, full range too | 0 of 48 | 0 of 48 at each corner | 0 | trimlate |
 | power (AVDD and the rail's divider current) | 190.5 uW | | 200 uW | power |
 | input noise (an estimate from .noise) | 0.51 mV rms | 0.46-0.59 mV (ff) | 1 mV (stretch) | noise |
-| trim-search cost a sample | 13.1 transients, 5.9 s | 12.3-14.0 transients, 5.9-6.7 s on average by corner | | trim |
+| trim-search cost a sample | 13.1 transients, 5.1 s | 12.2-14.0 transients, 5.1-6.4 s on average by corner | | trim |
 | FLAG undefined once AVDD passes 0.8 V, 1 us ramp | 0 ns | | 0 (own row) | powerup |
-| model's threshold against the transistors' at codes and split states the fit did not use, both supplies | 0.24 mV | 0.17-0.50 mV (sf) | 1 mV | model |
+| trim register: words lost after the fall that takes them, each written over the opposite state, 48 samples | | 0 of 9 at fs | 0 (own row), fs | trimwrite |
+| model's threshold against the transistors' at codes and split states the fit did not use, both supplies | 0.27 mV | 0.15-0.53 mV (sf) | 1 mV | model |
 | CAL around the fitted model, worst residual over 201 offsets across the trim range | 1.09 mV | 0.80-1.45 mV (sf) | 1.5 mV (own row) | model |
-| CAL on transistors (RTL in d_cosim), residual of its final code, 3 samples | 0.47-0.81 mV | 0.16-0.59 (ss), 0.39-0.69 mV (ff) | 1.5 mV (own row), tt, ss, ff | cal |
+| CAL on transistors (RTL in d_cosim), residual at the code the register holds at the end, 3 samples | 0.46-0.81 mV | 0.17-0.55 (ss), 0.40-0.70 (ff), 0.19-0.54 mV (fs) | 1.5 mV (own row), tt, ss, ff, fs | cal |
 | CAL around the model, corners' parameter sets, failed checks (6050 cases) | 0 | worst residual 0.93 (fs) to 1.496 mV (sf) | 0 | logic (model) |
 | unknown outputs after reset (Icarus) | 0 | | 0 | logic |
 | routed search: setup / hold slack, slow and fast corners, 5% derate | +0.034 / +0.214 ns | | 0 / 0 ns | flow |
@@ -173,7 +174,7 @@ its one locked row, on the extracted core, in CI's run:
 
 | row | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
-| core_decision: clock to the winning output at 90 % of AVDD, 5 mV beyond the core's own threshold | 0.95 ns | 1.09 ns | 0.87 ns | 1.5 ns | decision |
+| core_decision: clock to the winning output at 90 % of AVDD, 5 mV beyond the core's own threshold | 0.96 ns | 1.09 ns | 0.89 ns | 1.5 ns | decision |
 
 The decision bench (benches/decision.py) drives the extracted core with clock_gen, the divider and
 ref_filter, the trim bit lines at code 0 and the SR latch as load.
@@ -266,19 +267,20 @@ The whole CI run, `.ci/run` in a clean clone with an empty HOME on this machine'
 
 | | landed | second step | now |
 |---|---|---|---|
-| wall time | 4985 s (83 minutes) | 387 s | 1749 s (29 minutes) |
-| CPU, user and system of the run and its children | not recorded | 41.1 core-minutes | 56.8 core-minutes (3351 s user, 57 s system) |
-| transients a trim sample, mean by corner | 28-32 | 12.6-14.1 | 12.3-14.0 |
-| time points a trim sample, mean by corner | not recorded | 2483-2750 | 2455-2762 |
-| CPU a trim sample, mean by corner | not recorded | 6.0-6.4 s | 5.4-6.3 s |
+| wall time | 4985 s (83 minutes) | 387 s | 1776 s (30 minutes) |
+| CPU, user and system of the run and its children | not recorded | 41.1 core-minutes | 57.4 core-minutes (3338 s user, 106 s system) |
+| transients a trim sample, mean by corner | 28-32 | 12.6-14.1 | 12.2-14.0 |
+| time points a trim sample, mean by corner | not recorded | 2483-2750 | 2441-2762 |
+| CPU a trim sample, mean by corner | not recorded | 6.0-6.4 s | 5.1-6.4 s |
 
-The run holds 240 trim samples (1348 s of their own cpu_s), the model bench at five corners (193 s)
-and again under its planted fault, the CAL bench on nine samples (97 s), the flow (324 s), the logic
-bench (84 s) and again under its fault, the other benches at each corner, the power-up ramp, the
-two other circuit faults and the core's sign-off with its layout fault. 56.8 core-minutes is inside
-the 60 that CI holds to: a machine four times slower with two cores would take about 114 minutes.
-The same work's CPU varies with the machine's load (the trim samples took 1473 s in the run before
-this one, which came to 58.9 core-minutes). Two earlier runs of this step took 78 core-minutes with
+The run holds 240 trim samples (1345 s of their own cpu_s), 48 trimwrite samples at fs (121 s, one
+transient of 723 time points on average), the model bench at five corners (172 s) and again under
+its planted fault, the CAL bench on twelve samples (122 s), the flow (275 s), the logic bench (97 s)
+and again under its fault, the other benches at each corner, the power-up ramp, the two other
+circuit faults and the core's sign-off with its layout fault. 57.4 core-minutes is inside the 60
+that CI holds to: a machine four times slower with two cores would take about 115 minutes. The same
+work's CPU varies with the machine's load (two earlier runs without the trimwrite bench and CAL at
+fs came to 56.8 and 58.9 core-minutes, their trim samples 1348 and 1473 s). Two earlier runs of this step took 78 core-minutes with
 eight processes at once (before the fix of note 30) and 62.5 with four (the trim samples 1939 and
 1559 s), so the sign-off runs two at a time (doc/design-notes.md, note 31).
 
@@ -308,7 +310,7 @@ Single benches and the longer records, outside CI:
 | `make logic` | the logic bench and the reset test around the model (Icarus) |
 | `make flow` / `make flow-plot` | the search through the OpenROAD flow, its slack; the routed picture |
 | `make model-records` | the model fitted at every corner, then doc/model_records.md and the datasheet's model curves |
-| `make offset-ranking`, `make crossings`, `make power-breakdown`, `make trimdac-all` | the records in the sections above |
+| `make offset-ranking`, `make crossings`, `make trimwrite-crossings`, `make power-breakdown`, `make trimdac-all` | the records in the sections above |
 
 ## Tools it needs
 

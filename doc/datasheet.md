@@ -109,18 +109,19 @@ blocks as schematics, unless the source column says model. Voltages at the compa
 | clock to valid FLAG, 5 mV overdrive (ns) | 1.09 | 1.30 | 0.96 | 1.13 | 1.19 | 1.5 max | delay, extracted |
 | droop 1.73 to 1.67 V in 2 ns, to FLAG, worst of four phases 1 ns apart (ns) | 5.42 | 5.56 | 4.35 | 5.40 | 5.53 | 8 max | droop, extracted |
 | offset sigma before trim, 48 samples (mV) | 3.67 | 3.67 | 3.70 | 3.92 | 3.65 | 8 max (tt) | trim, extracted with mismatch |
-| residual after trim, worst of 48 samples (mV) | 0.90 | 0.80 | 1.00 | 1.13 | 0.71 | 1.5 max | trim, extracted with mismatch |
-| local trim step at the codes used (mV) | 1.54-1.91 | 1.35-1.70 | 1.90-2.19 | 1.98-2.42 | 1.20-1.48 | | trim |
+| residual after trim, worst of 48 samples (mV) | 0.90 | 0.80 | 1.00 | 1.17 | 0.71 | 1.5 max | trim, extracted with mismatch |
+| local trim step at the codes used (mV) | 1.55-1.88 | 1.35-1.69 | 1.92-2.18 | 2.02-2.38 | 1.21-1.48 | | trim |
 | trim step, mean over -15..+15 (mV) | 1.87 | 1.64 | 2.21 | 2.37 | 1.46 | 1.5-2.5 (tt) | trimdac (tt), model elsewhere |
 | trim range, smaller side (mV) | 26.9 | 23.8 | 32.0 | 34.2 | 21.1 | 25 min (tt) | trimdac (tt), model elsewhere |
-| decision memory, from above minus from below (mV) | 0.18-0.23 | 0.39-0.44 | 0.04-0.08 | 0.16-0.22 | 0.16-0.21 | 0.5 max | trim, 48 samples |
-| threshold shift, AVDD 1.71 to 1.89 V, worst of codes -15, 0, +15 (mV) | 0.14 | 0.17 | 0.71 | 0.46 | 0.04 | 3 max | psr, extracted |
+| decision memory, from above minus from below (mV) | 0.21-0.25 | 0.41-0.46 | 0.05-0.09 | 0.20-0.25 | 0.16-0.22 | 0.5 max | trim, 48 samples |
+| threshold shift, AVDD 1.71 to 1.89 V, worst of codes -15, 0, +15 (mV) | 0.16 | 0.17 | 0.69 | 0.43 | 0.05 | 3 max | psr, extracted |
 | wrong decisions, 50 mV pp 100 MHz ripple on AVDD, 5 mV overdrive | 0 of 252 | 0 of 252 | 0 of 252 | 0 of 252 | 0 of 252 | 0 | ripple, extracted |
 | input noise, estimate from .noise (mV rms) | 0.51 | 0.46 | 0.59 | 0.59 | 0.47 | 1 (stretch) | noise, estimate |
 | power, AVDD and the divider's current (uW) | 190.5 | | | | | 200 max | power, extracted |
 | CAL residual around the model, worst over 201 offsets (mV) | 1.09 | 0.96 | 1.34 | 1.45 | 0.80 | 1.5 max | model |
-| CAL residual on transistors, 3 samples (mV) | 0.47-0.81 | 0.16-0.59 | 0.39-0.69 | | | 1.5 max | cal, extracted with mismatch, RTL in d_cosim |
-| model's threshold against the transistors' (mV) | 0.24 | 0.19 | 0.45 | 0.50 | 0.17 | 1 max | model |
+| CAL residual on transistors, at the code the register holds, 3 samples (mV) | 0.46-0.81 | 0.17-0.55 | 0.40-0.70 | | 0.19-0.54 | 1.5 max | cal, extracted with mismatch, RTL in d_cosim |
+| trim register, words lost after the fall that takes them, each over the opposite state, 48 samples | | | | | 0 of 9 | 0 | trimwrite, schematic register with mismatch |
+| model's threshold against the transistors' (mV) | 0.27 | 0.17 | 0.45 | 0.53 | 0.15 | 1 max | model |
 
 The trim step and range at ss, ff, sf and fs come from the model fitted at each corner
 (doc/model_records.md); the rows that the specification sets at typical were measured there on the

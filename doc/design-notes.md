@@ -771,3 +771,7 @@ the spread over the corners is wider than the capacitor's own 11 %.
   mended register at fs and 1.45 V (both temperature ends) where 10 lost a word, it disagreed on 6 samples and a fixed 20 ps step on 3, each time
   by losing more words, never fewer. The default truncation control with a 50 or 100 ps bound passed
   sample 21 of the 0.64 um latch at fs, which a 5 ps step fails.
+- In CI's run after the fix (`.ci/run` in a clean clone, both configurations SIGNOFF PASS) the
+  decision memory rose by up to 0.04 mV at each corner (worst 0.456 mV at ss, against 0.5), the
+  worst residual after trim at sf went from 1.13 to 1.17 mV, and the trimwrite bench's 48 samples
+  took 121 s of CPU.
