@@ -730,14 +730,15 @@ the spread over the corners is wider than the capacitor's own 11 %.
 
 ## 32. The trim register lost a written 1 at fs
 - Symptom: with the register set to the opposite word by an initial condition, the first fall did
-  not always take the word on the pins. The trimwrite bench (`signoff sim signoff/lahtr.toml
-  trimwrite --corner fs --samples 48`, 0.64 um latch PMOS) lost a written 1 on 2 of 48 samples at
-  fs (sample 21 bit 3 of 1111111 and of 0100000, sample 8 bit 1 of 0001000). In the bench's first
-  form (a fixed 20 ps step and a tenth word) it lost words on 32 of 48 with `--at temp=105`, and on
-  some at fs, 105 C, 1.89 V. Every threshold bench had missed it, since each holds its code on the
-  pins from time zero and the operating point leaves each latch near its midpoint. CAL on transistors at fs (`signoff sim signoff/lahtr.toml cal
-  --corner fs --samples 48`) then ended at -8 on sample 21 with the register still at 0, 6.83 mV
-  from the target.
+  not always take the word on the pins. The trimwrite bench
+  (`signoff sim signoff/lahtr.toml trimwrite --corner fs --samples 48`, 0.64 um latch PMOS; in this
+  note's signoff runs the register is schematic and the core extracted) lost a written 1 on 2 of 48
+  samples at fs (sample 21 bit 3 of 1111111 and of 0100000, sample 8 bit 1 of 0001000). In the
+  bench's first form (a fixed 20 ps step and a tenth word) it lost words on 32 of 48 with `--at
+  temp=105`, and on some at fs, 105 C, 1.89 V. Every threshold bench had missed it, since each holds
+  its code on the pins from time zero and the operating point leaves each latch near its midpoint.
+  CAL on transistors at fs (`signoff sim signoff/lahtr.toml cal --corner fs --samples 48`) then
+  ended at -8 on sample 21 with the register still at 0, 6.83 mV from the target.
 - Cause: a 1 is written by the pass device lifting Q against XMNA while the stack pulls the loaded
   QB down against XMPB. On sample 21 at fs, 105 C (a 10 ps step) PULSE peaked at 1.45 V, Q rose only
   to 0.56 V and QB fell only to 0.72 V, and the latch fell back when the pulse ended. QB carries
