@@ -18,7 +18,7 @@ XMNC4 STACK4 PULSE AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0
 XMNA4 Q4 QB4 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: minimum
 XMPA4 Q4 QB4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.3: weak, XMNW4 overrides it through the pin's 1 kohm
 XMNB4 QB4 Q4 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: minimum
-XMPB4 QB4 Q4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: the stack wins down to 1.5 V at fs; 0.64 lost 1s at fs, 0.42/0.3 lost 0s
+XMPB4 QB4 Q4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: the stack wins down to 1.55 V at fs; 0.64 lost 1s at fs, 0.42/0.3 lost 0s
 
 XMNW3 T3 PULSE Q3 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.15: as XMNW4
 XMNS3 QB3 T3 STACK3 AVSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 0.64/0.15: as XMNS4

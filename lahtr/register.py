@@ -99,7 +99,7 @@ def deck(header, netlist, root, avdd, words=WORDS, start=START, rail=1.70, vref=
         "XDUT vsense vref clk " + " ".join(PINS) + " flag avdd 0 lahtr",
         "CFLAG flag 0 5f",
         f".ic {initial}",
-        "* The step follows the truncation error, tightened: a 5 ps fixed step confirmed it (doc/design-notes.md).",
+        "* Truncation error tightened, step bound 100 ps: against a fixed 5 ps step it only ever lost more words (design notes, note 32).",
         ".option trtol=2",
         ".save time v(clk) " + " ".join(probes()),
         ".end",
